@@ -1,0 +1,220 @@
+// Self-checking testbench of the calibration controller
+`timescale 1ns / 1ps
+
+module cal_ctrl_tb;
+
+    localparam real PERIOD = 312.5;
+    localparam int SEARCH_CLOCKS = 160 + 5 * 164;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       trim_sel = 1'b0;
+    logic [4:0] trim_ext = 5'd0;
+    logic       cmp_out;
+    logic [4:0] trim;
+    logic       cal_done, cal_en, sel_dac, dac_pos, det_rst, det_sel, cmp_store, cmp_latch;
+    logic [3:0] dac_on;
+
+    int failures = 0;
+    int reset_unknown = 0;
+    int target = 0;
+
+    cal_ctrl dut (.*);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // Filter model: the corner is above target when the trial code exceeds the right one
+    assign cmp_out = (trim > target[4:0]);
+
+    task automatic check(input logic condition, input string message);
+        if (!condition) begin
+            failures++;
+            $display("FAIL at %0t ns: %s", $time, message);
+        end
+    endtask
+
+    task automatic count_unknown(input string when);
+        logic [21:0] outputs;
+        outputs = {trim, cal_done, cal_en, sel_dac, dac_on, dac_pos, det_rst, det_sel, cmp_store, cmp_latch};
+        for (int index = 0; index < $bits(outputs); index++)
+            if ($isunknown(outputs[index])) reset_unknown++;
+        if ($isunknown(outputs)) $display("unknown output %b %s", outputs, when);
+    endtask
+
+    task automatic power_up();
+        rst_n = 1'b0;
+        repeat (3) @(posedge clk);
+        #1 count_unknown("in reset");
+        @(negedge clk) rst_n = 1'b1;
+    endtask
+
+    // Phase lengths within one bit, from the registered controls
+    task automatic check_bit_phases(input int bit_index);
+        int store = 0, track = 0, latch = 0, tap_reset = 0, out_reset = 0;
+        bit seen_store = 0;
+        for (int clock = 0; clock < 164; clock++) begin
+            @(posedge clk);
+            #1;
+            if (cmp_store) begin
+                store++;
+                seen_store = 1;
+                check(!det_sel && !det_rst, "detectors not on the tap and tracking during storage");
+            end
+            if (det_rst && !det_sel && !seen_store) tap_reset++;
+            if (det_rst && det_sel) out_reset++;
+            if (det_sel && !det_rst && !cmp_latch) track++;
+            if (cmp_latch) latch++;
+            if (clock < 163) check(sel_dac && cal_en, "tone path off during the search");
+        end
+        check(tap_reset == 2, $sformatf("bit %0d: %0d clocks of detector reset before storage, want 2", bit_index, tap_reset));
+        check(store == 52, $sformatf("bit %0d: %0d clocks of offset storage, want 52", bit_index, store));
+        check(out_reset == 2, $sformatf("bit %0d: %0d clocks of reset on the output, want 2", bit_index, out_reset));
+        check(track == 64, $sformatf("bit %0d: %0d clocks of tracking, want 64", bit_index, track));
+        check(latch == 2, $sformatf("bit %0d: %0d clocks of latch, want 2", bit_index, latch));
+    endtask
+
+    // Staircase: cells on follow 0 1 2 3 4 3 2 1 with the sign of the half period
+    task automatic check_staircase();
+        int expected[16] = '{0, 1, 2, 3, 4, 3, 2, 1, 0, 1, 2, 3, 4, 3, 2, 1};
+        int level[48];
+        logic positive[48];
+        int start = -1;
+        for (int clock = 0; clock < 48; clock++) begin
+            @(posedge clk);
+            #1;
+            level[clock] = $countones(dac_on);
+            positive[clock] = dac_pos;
+            check(dac_on == 4'((5'b1 << level[clock]) - 1), $sformatf("cells on %b are not a thermometer code", dac_on));
+        end
+        for (int clock = 1; clock < 32 && start < 0; clock++)
+            if (positive[clock] && !positive[clock - 1]) start = clock;
+        check(start >= 0, "no positive half period found");
+        if (start >= 0)
+            for (int step = 0; step < 16; step++) begin
+                check(level[start + step] == expected[step],
+                      $sformatf("step %0d: %0d cells on, want %0d", step, level[start + step], expected[step]));
+                check(positive[start + step] == (step < 8), $sformatf("step %0d: wrong sign", step));
+            end
+    endtask
+
+    task automatic run_search(input int wanted);
+        int clocks = 0;
+        target = wanted;
+        power_up();
+
+        // Lock with code 16
+        repeat (10) @(posedge clk);
+        #1 check(trim == 5'd16, $sformatf("trim %0d during lock, want 16", trim));
+        check(!cal_done, "cal_done during lock");
+
+        // Wait for the first trial
+        while (!cmp_store && clocks < 400) begin
+            @(posedge clk);
+            #1 clocks++;
+        end
+        check(cmp_store, "no offset storage after lock");
+
+        // Step to the end of the search
+        clocks = 0;
+        while (!cal_done && clocks < SEARCH_CLOCKS + 50) begin
+            @(posedge clk);
+            #1 clocks++;
+        end
+        check(cal_done, $sformatf("target %0d: cal_done never rose", wanted));
+        repeat (3) @(posedge clk);
+        #1;
+        check(trim == wanted[4:0], $sformatf("target %0d: search ended at %0d", wanted, trim));
+        check(!cal_en && !sel_dac && dac_on == 4'b0000, "calibration blocks still on after the search");
+    endtask
+
+    task automatic check_done_time();
+        realtime released;
+        target = 11;
+        power_up();
+        released = $realtime;
+        wait (cal_done);
+        check(($realtime - released) < 400_000.0,
+              $sformatf("cal_done %0.1f us after reset release", ($realtime - released) / 1000.0));
+        check(($realtime - released) > (SEARCH_CLOCKS - 2) * PERIOD, "search shorter than its phases");
+    endtask
+
+    task automatic check_bits();
+        target = 19;
+        power_up();
+        wait (cmp_store);
+        #1;
+        // back up to the start of the bit: storage begins 44 clocks in
+        for (int bit_index = 4; bit_index >= 0; bit_index--) begin
+            if (bit_index == 4) begin
+                // count from the first storage clock to the end of the bit, then check the next bits whole
+                repeat (120) @(posedge clk);
+            end else begin
+                check_bit_phases(bit_index);
+            end
+        end
+    endtask
+
+    task automatic check_external_first();
+        trim_sel = 1'b1;
+        trim_ext = 5'd7;
+        power_up();
+        repeat (6) @(posedge clk);
+        #1;
+        check(cal_done, "cal_done low with trim_sel high from power-up");
+        check(trim == 5'd7, $sformatf("trim %0d with trim_sel high, want trim_ext 7", trim));
+        check(!cal_en, "calibration blocks on with trim_sel high");
+
+        // Releasing trim_sel keeps the word and starts no search
+        trim_sel = 1'b0;
+        trim_ext = 5'd25;
+        repeat (400) @(posedge clk);
+        #1;
+        check(trim == 5'd7, $sformatf("trim %0d after trim_sel fell, want 7", trim));
+        check(cal_done && !cal_en, "a search started after trim_sel fell");
+    endtask
+
+    task automatic check_external_during_search();
+        trim_sel = 1'b0;
+        target = 3;
+        power_up();
+        repeat (500) @(posedge clk);
+        trim_sel = 1'b1;
+        trim_ext = 5'd29;
+        repeat (6) @(posedge clk);
+        #1;
+        check(cal_done && trim == 5'd29 && !cal_en, "trim_sel during the search did not hand over to trim_ext");
+        trim_sel = 1'b0;
+        repeat (600) @(posedge clk);
+        #1;
+        check(trim == 5'd29 && cal_done && !cal_en, "word or state changed after trim_sel fell");
+    endtask
+
+    initial begin
+        // Reset test: every output known once reset is asserted, before any clock edge
+        #5 rst_n = 1'b0;
+        #1 count_unknown("with reset asserted");
+
+        $display("searching for every target code");
+        for (int wanted = 0; wanted < 32; wanted++) run_search(wanted);
+
+        $display("checking phase lengths");
+        check_bits();
+
+        $display("checking the tone staircase");
+        power_up();
+        repeat (20) @(posedge clk);
+        check_staircase();
+
+        $display("checking the calibration time");
+        check_done_time();
+
+        $display("checking trim_sel from power-up and during a search");
+        check_external_first();
+        check_external_during_search();
+
+        $display("failures = %0d", failures);
+        $display("reset_unknown_outputs = %0d", reset_unknown);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,69 @@
+"""Whole-circuit transient decks with the co-simulated logic"""
+
+import subprocess
+
+from tuned_lowpass import spice
+
+CLOCK_HZ = 3.2e6
+
+
+def compile_logic(workdir):
+    """Compile the controller for d_cosim into the run folder."""
+    target = workdir / "cal_ctrl.vvp"
+    sources = [spice.ROOT / "rtl" / "cal_ctrl.sv", spice.ROOT / "rtl" / "cal_ctrl_cosim.sv"]
+    print("compiling cal_ctrl for co-simulation", flush=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, sources)], check=True)
+    return target
+
+
+def transient_deck(env, logic, title, reset_release_us, stop_us, probes, data_file, trim_sel=False):
+    """Supply ramp, clock, reset release and ADC load around tuned_lowpass; writes PROBES to DATA_FILE."""
+    period = 1.0 / CLOCK_HZ
+    select = "{vdd}" if trim_sel else "0"
+    lines = [
+        spice.deck_head(env, title),
+        f".include {spice.ROOT / 'cells' / 'tuned_lowpass.spice'}",
+        f'.model cal_logic d_cosim simulation="ivlng" sim_args=["{logic}"]',
+        "",
+        "* supplies ramp up together",
+        "vvdd vdd 0 pwl(0 0 1u {vdd})",
+        "vvddh vddh 0 pwl(0 0 1u {vddh})",
+        "",
+        "* 3.2 MHz clock through 50 Ohm, controls through 1 kOhm",
+        f"vclk clk_source 0 pulse(0 {{vdd}} {period / 2:.6e} 1n 1n {period / 2 - 1e-9:.6e} {period:.6e})",
+        "rclk clk_source clk 50",
+        f"vrst rst_source 0 pwl(0 0 {reset_release_us}u 0 {reset_release_us + 0.01}u {{vdd}})",
+        "rrst rst_source rst_n 1k",
+        f"vsel sel_source 0 {select}",
+        "rsel sel_source trim_sel 1k",
+        *[f"rext{index} trim_ext{index} 0 1k" for index in range(5)],
+        "",
+        "* reference current, 10 uA",
+        "iref vdd iref 10u",
+        "",
+        "* signal input held at mid supply through 100 Ohm",
+        "vin_cm in_cm 0 {vdd/2}",
+        "rinp in_cm inp 100",
+        "rinn in_cm inn 100",
+        "",
+        "* ADC load, 2 pF and 100 kOhm a side",
+        "vadc adc_cm 0 {vdd/2}",
+        "cadc_p outp 0 2p",
+        "cadc_n outn 0 2p",
+        "radc_p outp adc_cm 100k",
+        "radc_n outn adc_cm 100k",
+        "",
+        "xdut inp inn outp outn vdd 0 vddh clk iref rst_n trim_sel",
+        "+ trim_ext0 trim_ext1 trim_ext2 trim_ext3 trim_ext4 cal_done trim0 trim1 trim2 trim3 trim4 tuned_lowpass",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"save {probes}",
+        f"tran 2n {stop_us}u 0 10n",
+        "set wr_singlescale",
+        f"wrdata {data_file} {probes}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
