@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Output noise of the biquad core at its calibrated vc"""
+
+# The figure is an estimate from .noise on the core's operating point: ngspice has no periodic
+# noise analysis, so noise folded by the master's clock is not in it.
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from thd import core_circuit, search_vc  # noqa: E402
+from tuned_lowpass import measure, spice  # noqa: E402
+
+BAND_HZ = (1e3, 200e3)
+SWEEP_HZ = (800, 250e3)
+CONTRIBUTION = re.compile(r"^onoise_total_(\S.*?)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def main():
+    env = spice.environment()
+    vc = search_vc(env, "noise_search")
+
+    # noise at the differential output, per-device totals over the band
+    sources = ("vsp sp 0 dc {vdd/2} ac 1", "vsn sn 0 dc {vdd/2}")
+    deck = spice.deck_head(env, "Output noise of the biquad core") + core_circuit(f"vvc vc 0 {vc:.6f}", *sources) + f"""
+.control
+set num_threads=1
+noise v(outp,outn) vsp dec 50 {SWEEP_HZ[0]:g} {SWEEP_HZ[1]:g} 1
+setplot noise1
+set wr_singlescale
+unset wr_vecnames
+wrdata noise_density.txt onoise_spectrum
+setplot noise2
+print all
+.endc
+.end
+"""
+    log = spice.run(deck, "noise", env["dir"])
+
+    # every contribution must be a real, non-negative number
+    contributions = [(name, float(value)) for name, value in CONTRIBUTION.findall(log)]
+    if not contributions:
+        raise spice.SimulationError("no per-device noise contributions in the log")
+    negative = [name for name, value in contributions if not value >= 0]
+    print(f"noise contributions: {len(contributions)}, negative or not a number: {len(negative)}", flush=True)
+    for name in negative[:10]:
+        print(f"  negative: {name}", flush=True)
+
+    # the rppd bodies must make thermal noise
+    resistors = [value for name, value in contributions if name.endswith("_body thermal noise")]
+    silent = sum(1 for value in resistors if not value > 0)
+    print(f"rppd bodies with thermal noise: {len(resistors) - silent} of {len(resistors)}", flush=True)
+    if negative or not resistors or silent:
+        raise spice.SimulationError("implausible noise contributions")
+
+    data = spice.read_table(env["dir"] / "noise_density.txt", ["freq", "density"])
+    noise = measure.integrated_noise_vrms(data["freq"], data["density"], *BAND_HZ)
+    print(f"vc_v = {vc:.4f}")
+    print(f"vn_uvrms = {noise * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

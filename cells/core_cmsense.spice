@@ -1,0 +1,9 @@
+* Output common-mode sense
+.subckt core_cmsense outp outn cms vss
+* 200 kOhm each side keeps the sense off the differential load
+xrs1 outp cms vss rppd w=0.5u l=385u b=0
+xrs2 outn cms vss rppd w=0.5u l=385u b=0
+* bypass keeps the sense node from adding a pole to the common-mode loop
+xcs1 outp cms cap_cmim w=8.2u l=8.2u
+xcs2 outn cms cap_cmim w=8.2u l=8.2u
+.ends core_cmsense
