@@ -132,7 +132,7 @@ module cal_ctrl (
             dac_pos   <= 1'b0;
             det_rst   <= 1'b1;
             det_sel   <= 1'b0;
-            cmp_store <= 1'b0;
+            cmp_store <= 1'b1;
             cmp_latch <= 1'b0;
         end else begin
             trim      <= code;
@@ -145,7 +145,9 @@ module cal_ctrl (
                          || (state == SEARCH && ((count >= TAP_RESET && count < STORE)
                                                  || (count >= OUT_RESET && count < TRACK)));
             det_sel   <= running && state == SEARCH && count >= OUT_RESET;
-            cmp_store <= running && state == SEARCH && count >= STORE && count < OUT_RESET;
+            // Hold storage outside the search too, so the stored nodes always have a DC path
+            cmp_store <= !running || (state == LOCK)
+                         || (state == SEARCH && count >= STORE && count < OUT_RESET);
             cmp_latch <= running && state == SEARCH && count >= LATCH;
         end
     end

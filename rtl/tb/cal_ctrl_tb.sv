@@ -55,6 +55,8 @@ module cal_ctrl_tb;
         for (int clock = 0; clock < 164; clock++) begin
             @(posedge clk);
             #1;
+            // The last sample of the last bit already shows the done state
+            if (clock == 163 && bit_index == 0) break;
             if (cmp_store) begin
                 store++;
                 seen_store = 1;
@@ -64,7 +66,7 @@ module cal_ctrl_tb;
             if (det_rst && det_sel) out_reset++;
             if (det_sel && !det_rst && !cmp_latch) track++;
             if (cmp_latch) latch++;
-            if (clock < 163) check(sel_dac && cal_en, "tone path off during the search");
+            check(sel_dac && cal_en, "tone path off during the search");
         end
         check(tap_reset == 2, $sformatf("bit %0d: %0d clocks of detector reset before storage, want 2", bit_index, tap_reset));
         check(store == 52, $sformatf("bit %0d: %0d clocks of offset storage, want 52", bit_index, store));
@@ -107,15 +109,7 @@ module cal_ctrl_tb;
         #1 check(trim == 5'd16, $sformatf("trim %0d during lock, want 16", trim));
         check(!cal_done, "cal_done during lock");
 
-        // Wait for the first trial
-        while (!cmp_store && clocks < 400) begin
-            @(posedge clk);
-            #1 clocks++;
-        end
-        check(cmp_store, "no offset storage after lock");
-
         // Step to the end of the search
-        clocks = 0;
         while (!cal_done && clocks < SEARCH_CLOCKS + 50) begin
             @(posedge clk);
             #1 clocks++;
@@ -141,17 +135,13 @@ module cal_ctrl_tb;
     task automatic check_bits();
         target = 19;
         power_up();
-        wait (cmp_store);
+        check(cmp_store, "offset storage not held during lock");
+
+        // Skip the first bit from its output reset, then check the next bits whole
+        wait (det_sel);
         #1;
-        // back up to the start of the bit: storage begins 44 clocks in
-        for (int bit_index = 4; bit_index >= 0; bit_index--) begin
-            if (bit_index == 4) begin
-                // count from the first storage clock to the end of the bit, then check the next bits whole
-                repeat (120) @(posedge clk);
-            end else begin
-                check_bit_phases(bit_index);
-            end
-        end
+        repeat (68) @(posedge clk);
+        for (int bit_index = 3; bit_index >= 0; bit_index--) check_bit_phases(bit_index);
     endtask
 
     task automatic check_external_first();
