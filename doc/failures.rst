@@ -33,3 +33,62 @@ Common-mode tail headroom at slow
 Noise sweep short of the band edge
    The first noise sweep ended just below 200 kHz, so the integration failed its band check. The
    sweep now runs from 0.8 to 250 kHz.
+
+Master loop
+-----------
+
+Reference ripple
+   The switched capacitor sampled the reference difference while the replica averaged it, which
+   set the master 14 % low. The reference decoupling was raised.
+
+Summing-node slewing
+   Each charge packet dropped the summing node by 0.25 V, and it overshot by 70 mV at the end of
+   phase 2. A 20 pF capacitor was added on the summing node and the Miller capacitor cut to 1 pF.
+
+Integrator phase margin
+   The integrator amplifier had 52 to 57 degrees. Its zero resistor was raised from 2.8 to
+   10 kOhm, giving at least 60.6 degrees.
+
+Cascoded level shifter
+   A cascoded level shifter never switched, because its PMOS loads got only about 1 V of gate
+   drive. The plain cross-coupled shifter was restored.
+
+Delay-cell clock generator
+   The first clock generator needed 18 delay cells a phase for 5 ns of non-overlap at fast, and
+   cost about a minute of CPU for each microsecond of transient. The delays are now RC sections.
+
+Calibration path
+----------------
+
+Comparator hold latch
+   A NAND hold latch loaded the two nodes of the strobed latch unequally, depending on its state,
+   so every decision stuck. Equal inverters now buffer both nodes ahead of a NOR latch.
+
+Comparator gain
+   Capacitive summing left a gain of only 1.75 from the hold nodes to the latch. A second
+   offset-stored stage raised it to about 5.9.
+
+DAC reference current
+   The DAC's PMOS reference ran 34 % high because of DIBL in its NMOS copy at a 0.6 V drain. The
+   references are now cascoded.
+
+DAC headroom
+   The DAC's PMOS sources kept only 25 mV beyond Vdsat at typical with a 16 kOhm level shift. The
+   shift is now 19.5 kOhm.
+
+Comparator operating point
+   The comparator's storage nodes had no DC path with storage open, and the operating point
+   failed at slow with mismatch. Storage is now held closed whenever the comparator is not
+   comparing.
+
+Calibration model
+-----------------
+
+Master lock drift in the model run
+   A 40 us master lock still drifted 1.2 mV at slow, where the integrator first sits at its rail
+   for about 5 us. The settled value is extrapolated from three 8-clock averages.
+
+Detector error with a mismatched amplitude
+   The detector error measured with the output 13 % above the tap picked up the followers' gain
+   below 1. The reference string in that run is now driven so that its tap matches the expected
+   output.

@@ -44,3 +44,23 @@ def test_search_saturates_outside_the_bank():
 def test_comparison_error_of_one_millivolt():
     assert model.comparison_error(1e-3) == pytest.approx(1e-3 / 0.211)
     assert model.comparison_error(-1e-3, 0.0, 0.001) == pytest.approx(-1e-3 / 0.211 + 0.001)
+
+
+def test_tone_error_acts_like_a_comparison_error():
+    assert model.search(200e3, Errors(tone=0.012))[1] == model.search(200e3, Errors(comparison=0.012))[1]
+    assert model.calibrated_hz(200e3, Errors(tone=0.02)) < 200e3 * 0.985
+    assert model.calibrated_hz(200e3, Errors(tone=-0.02)) > 200e3 * 1.01
+
+
+def test_hand_over_scales_the_result_only():
+    code = model.search(194e3, Errors())[1]
+    assert model.search(194e3, Errors(hand_over=0.03))[1] == code
+    assert model.calibrated_hz(194e3, Errors(hand_over=0.03)) == pytest.approx(1.03 * model.corner_hz(194e3, code))
+
+
+def test_high_tap_reads_the_output_low():
+    assert model.tap_error(0.7025) == pytest.approx(0.0)
+    assert model.tap_error(0.7025 * 1.01) == pytest.approx(-0.0099, abs=1e-4)
+    assert model.tap_error(0.7025 * 0.99) == pytest.approx(0.0101, abs=1e-4)
+    with pytest.raises(ValueError):
+        model.tap_error(0.0)

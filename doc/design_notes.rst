@@ -1,0 +1,80 @@
+Design notes
+============
+
+The filter follows the power-up mismatch minimization of Vemulapalli's thesis (*Accurately Tunable
+Low-voltage Continuous-time Filters*, Oregon State University, 2003): an R-MOSFET-C biquad
+(Section 4.1.1), a switched-capacitor master that sets the triode devices' gate voltage
+(Section 4.1.2), and a power-up search driven by a quarter-sine current DAC, peak detectors and a
+differential-difference comparator (Sections 3 and 4.2). The coarse digital search ahead of a
+continuous analog loop also follows Cracan, Cojan and Brinzoi (*Mixed-Signal Automatic Tuning
+Circuit for Integrated Analog Filters*, Bulletin of the Polytechnic Institute of Iasi, 2011,
+Section 3). This page records where the design departs from those sources, and why.
+
+Search and logic
+----------------
+
+Binary search instead of an up/down counter
+   The thesis steps a counter one code at a time. A 5-bit binary search needs five comparisons,
+   so the whole calibration fits in 980 clocks (306 us) with time for the master to settle before
+   each decision.
+
+Detectors reset twice in every bit
+   All four detectors are reset after they are switched to the tap, before offset storage, and
+   again after the output detectors are switched to the filter output. A single reset would carry
+   the previous bit's peaks into the storage window.
+
+Offset storage held outside the search
+   The comparator's storage switches stay closed during reset and lock, because its stored nodes
+   have no other DC path and an operating point with them open was not found at slow with
+   mismatch.
+
+Co-simulated logic
+   In the whole-circuit run the SystemVerilog controller runs in Icarus through ngspice's
+   d_cosim, and every control reaches the analog blocks through a kit buffer (sg13g2_buf_1).
+
+Slave filter
+------------
+
+Opamp in two leaf cells
+   The opamp's amplifier (core_ota) and its resistive common-mode sense (core_cmsense) are separate
+   cells, so the loop-gain testbench can open the differential loop and both common-mode loops at
+   the opamp outputs. The opamp takes about 150 uA with a 1.3 pF Miller capacitor and about
+   4 kOhm of zero resistor.
+
+Damping branch
+   The damping branch (rmos_q) scales the unit branch's rppd length by 0.7071 and its MOSFET width
+   by 1.4142 at the same length, so one control voltage tunes every branch.
+
+Master loop
+-----------
+
+Replica of four unit branches
+   The replica is two series pairs of unit branches in parallel, with the MOSFET sides of each pair
+   facing. Each pair acts as one device of twice the length whose ends sit symmetric about the
+   common mode at any MOSFET share, as the slave's devices do at rest. The four together equal one
+   66.3 kOhm branch.
+
+Clock generator with RC delays
+   The non-overlap of the two phases is set by rppd and cap_cmim RC sections between kit gates
+   rather than by chains of delay cells. A first version with 36 delay cells met the 5 ns
+   non-overlap but made the whole-circuit transient several times longer. The RC version gives
+   7.2 ns at fast, 85 C.
+
+Calibration path
+----------------
+
+DAC cells steer rather than dump
+   An idle DAC cell steers both halves of its current into dacp instead of an internal dump, so
+   the current circulates locally and the common-mode loop sees every cell's mismatch at every
+   step. The DAC senses its common mode with 2 x 200 kOhm of rppd across dacp and dacn, which
+   costs 1.2 % of the tone, and corrects it with a PMOS trim pair against fixed 3 uA sinks. Its
+   bias input is a cascoded diode behind 19.5 kOhm.
+
+Two-stage comparator preamplifier
+   The comparator has two output-offset-storage stages, each with a gain of about 5, ahead of the
+   latch. One stage alone gave a gain of 1.75 from the hold nodes to the latch, too low against
+   the latch's own offset.
+
+Detector bleed
+   The detectors bleed 0.5 nA into 2 pF hold capacitors, and the PMOS follower's bulk is tied to
+   vdd.

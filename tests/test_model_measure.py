@@ -1,0 +1,47 @@
+"""Model measurements against known answers"""
+
+import math
+
+import pytest
+
+from tuned_lowpass.measure import MeasureError
+from tuned_lowpass.model_measure import settled_value
+
+
+def exponential(final, start, tau, time):
+    return final + (start - final) * math.exp(-time / tau)
+
+
+def test_rising_exponential_reaches_its_final_value():
+    samples = [exponential(2.0, 0.5, 4.0, time) for time in (20.0, 25.0, 30.0)]
+    assert settled_value(*samples, tolerance=1e-6) == pytest.approx(2.0, abs=1e-9)
+
+
+def test_falling_exponential_reaches_its_final_value():
+    samples = [exponential(1.7, 2.9, 3.0, time) for time in (10.0, 14.0, 18.0)]
+    assert settled_value(*samples, tolerance=1e-6) == pytest.approx(1.7, abs=1e-9)
+
+
+def test_correction_is_not_the_last_step_twice():
+    # steps of 8 mV then 2 mV: a quarter a step, so 2/3 mV is still to come
+    assert settled_value(1.0, 1.008, 1.010, tolerance=1e-4) == pytest.approx(1.010 + 0.002 / 3, abs=1e-9)
+
+
+def test_settled_signal_with_noise_is_taken_as_is():
+    assert settled_value(2.0612, 2.0610, 2.06105, tolerance=2e-4) == pytest.approx(2.06105)
+
+
+def test_ringing_or_slow_settling_fails():
+    with pytest.raises(MeasureError):
+        settled_value(1.0, 1.01, 0.995, tolerance=1e-4)
+    with pytest.raises(MeasureError):
+        settled_value(1.0, 1.01, 1.0195, tolerance=1e-4)
+
+
+def test_missing_or_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        settled_value(1.0, None, 1.1, tolerance=1e-4)
+    with pytest.raises(MeasureError):
+        settled_value(1.0, float("nan"), 1.1, tolerance=1e-4)
+    with pytest.raises(MeasureError):
+        settled_value(1.0, 1.1, 1.12, tolerance=0.0)
