@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from tuned_lowpass import measure, spice, whole
+from tuned_lowpass import measure, model_runs, spice, whole
 
 RESET_RELEASE_US = 5.0
 STOP_US = 330.0
@@ -102,12 +102,18 @@ def main():
     print(f"vc_v = {vc:.4f}")
     print(f"done_us = {done_s * 1e6:.2f}")
     print(f"i_total_ma = {i_total * 1e3:.4f}")
-    print(f"f3db_khz = {f3db / 1e3:.3f}")
+    print(f"f3db_khz = {f3db / 1e3:.3f}", flush=True)
+
+    # the model's calibrated corner from block runs at the same corner
+    predicted = model_runs.predict(env)
+    print(f"model_f3db_khz = {predicted['f3db_hz'] / 1e3:.3f}")
+    print(f"model_code = {predicted['code']}")
+    print(f"model_error_pct = {100.0 * abs(predicted['f3db_hz'] - f3db) / f3db:.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, subprocess.CalledProcessError) as error:
+    except (spice.SimulationError, ValueError, subprocess.CalledProcessError) as error:
         print(f"calibration bench failed: {error}", file=sys.stderr)
         sys.exit(1)

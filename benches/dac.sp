@@ -140,8 +140,19 @@ vpos pos_src 0 PWL(
 + 28751.0n 0 29062.5n 0 29063.5n 0 29375.0n 0 29376.0n 0 29687.5n 0 29688.5n 0)
 xbpos pos pos_src vdd 0 sg13g2_buf_1
 
+* up and down controls, as the sequencer registers them
+xbposb posb pos vdd 0 sg13g2_inv_1
+xup0 up0 on0 pos vdd 0 sg13g2_and2_1
+xdown0 down0 on0 posb vdd 0 sg13g2_and2_1
+xup1 up1 on1 pos vdd 0 sg13g2_and2_1
+xdown1 down1 on1 posb vdd 0 sg13g2_and2_1
+xup2 up2 on2 pos vdd 0 sg13g2_and2_1
+xdown2 down2 on2 posb vdd 0 sg13g2_and2_1
+xup3 up3 on3 pos vdd 0 sg13g2_and2_1
+xdown3 down3 on3 posb vdd 0 sg13g2_and2_1
+
 * DAC, its load string and the mux in calibration position
-xdac dacp dacn on0 on1 on2 on3 pos en vcm ibd vdd 0 sine_dac
+xdac dacp dacn up0 up1 up2 up3 down0 down1 down2 down3 en vcm ibd vdd 0 sine_dac
 xload dacp dacn tapp tapn 0 dac_load
 xmux inp inn dacp dacn slavep slaven 0 vddh 0 input_mux
 vinp inp 0 {vdd/2}

@@ -1,10 +1,9 @@
 * Quarter-sine current DAC for the calibration tone
-.subckt sine_dac dacp dacn on0 on1 on2 on3 pos en vcm ib vdd vss
+.subckt sine_dac dacp dacn up0 up1 up2 up3 down0 down1 down2 down3 en vcm ib vdd vss
 
-* power-down and polarity
-* kit cells, minimum size: they only drive switch gates
+* power-down
+* kit cell, minimum size: it only drives switch gates
 xinven enb en vdd vss sg13g2_inv_1
-xinvpos posb pos vdd vss sg13g2_inv_1
 
 * bias
 * The reference is a cascoded diode with a 19.5 kOhm shift, so the pin itself is the NMOS
@@ -31,10 +30,11 @@ xmpoff vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xcbias ib vss cparasitic c=20f
 
 * cell 0, weight 0.3827
-xa0 a0 on0 pos vdd vss sg13g2_and2_1
-xna0 ab0 on0 pos vdd vss sg13g2_nand2_1
-xb0 b0 on0 posb vdd vss sg13g2_and2_1
-xnb0 bb0 on0 posb vdd vss sg13g2_nand2_1
+* up steers into dacp and out of dacn, down the reverse; with neither the cell circulates through dacp
+xua0 ab0 up0 vdd vss sg13g2_inv_1
+xub0 a0 ab0 vdd vss sg13g2_inv_1
+xda0 bb0 down0 vdd vss sg13g2_inv_1
+xdb0 b0 bb0 vdd vss sg13g2_inv_1
 * sources by W at equal L, weak inversion for 0.1 V of Vdsat at the slow corner
 xmps0 sp0 vbp vdd vdd sg13_lv_pmos w=76.77u l=0.5u ng=10 as=16.89p ad=14.59p ps=19.07u pd=3.8u
 xmpc0 cp0 vbcp sp0 vdd sg13_lv_pmos w=76.77u l=0.3u ng=10 as=16.89p ad=14.59p ps=19.07u pd=3.8u
@@ -47,10 +47,11 @@ xmna0 dacn a0 cn0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xmnb0 dacp ab0 cn0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * cell 1, weight 0.3244
-xa1 a1 on1 pos vdd vss sg13g2_and2_1
-xna1 ab1 on1 pos vdd vss sg13g2_nand2_1
-xb1 b1 on1 posb vdd vss sg13g2_and2_1
-xnb1 bb1 on1 posb vdd vss sg13g2_nand2_1
+* up steers into dacp and out of dacn, down the reverse; with neither the cell circulates through dacp
+xua1 ab1 up1 vdd vss sg13g2_inv_1
+xub1 a1 ab1 vdd vss sg13g2_inv_1
+xda1 bb1 down1 vdd vss sg13g2_inv_1
+xdb1 b1 bb1 vdd vss sg13g2_inv_1
 * sources by W at equal L, weak inversion for 0.1 V of Vdsat at the slow corner
 xmps1 sp1 vbp vdd vdd sg13_lv_pmos w=65.07u l=0.5u ng=8 as=14.8p ad=12.36p ps=19.23u pd=3.04u
 xmpc1 cp1 vbcp sp1 vdd sg13_lv_pmos w=65.07u l=0.3u ng=8 as=14.8p ad=12.36p ps=19.23u pd=3.04u
@@ -63,10 +64,11 @@ xmna1 dacn a1 cn1 vss sg13_lv_nmos w=3.39u l=0.13u ng=1 as=1.153p ad=1.153p ps=7
 xmnb1 dacp ab1 cn1 vss sg13_lv_nmos w=3.39u l=0.13u ng=1 as=1.153p ad=1.153p ps=7.46u pd=7.46u
 
 * cell 2, weight 0.2168
-xa2 a2 on2 pos vdd vss sg13g2_and2_1
-xna2 ab2 on2 pos vdd vss sg13g2_nand2_1
-xb2 b2 on2 posb vdd vss sg13g2_and2_1
-xnb2 bb2 on2 posb vdd vss sg13g2_nand2_1
+* up steers into dacp and out of dacn, down the reverse; with neither the cell circulates through dacp
+xua2 ab2 up2 vdd vss sg13g2_inv_1
+xub2 a2 ab2 vdd vss sg13g2_inv_1
+xda2 bb2 down2 vdd vss sg13g2_inv_1
+xdb2 b2 bb2 vdd vss sg13g2_inv_1
 * sources by W at equal L, weak inversion for 0.1 V of Vdsat at the slow corner
 xmps2 sp2 vbp vdd vdd sg13_lv_pmos w=43.49u l=0.5u ng=5 as=9.568p ad=9.568p ps=19.6u pd=19.6u
 xmpc2 cp2 vbcp sp2 vdd sg13_lv_pmos w=43.49u l=0.3u ng=5 as=9.568p ad=9.568p ps=19.6u pd=19.6u
@@ -79,10 +81,11 @@ xmna2 dacn a2 cn2 vss sg13_lv_nmos w=2.27u l=0.13u ng=1 as=0.7718p ad=0.7718p ps
 xmnb2 dacp ab2 cn2 vss sg13_lv_nmos w=2.27u l=0.13u ng=1 as=0.7718p ad=0.7718p ps=5.22u pd=5.22u
 
 * cell 3, weight 0.0761
-xa3 a3 on3 pos vdd vss sg13g2_and2_1
-xna3 ab3 on3 pos vdd vss sg13g2_nand2_1
-xb3 b3 on3 posb vdd vss sg13g2_and2_1
-xnb3 bb3 on3 posb vdd vss sg13g2_nand2_1
+* up steers into dacp and out of dacn, down the reverse; with neither the cell circulates through dacp
+xua3 ab3 up3 vdd vss sg13g2_inv_1
+xub3 a3 ab3 vdd vss sg13g2_inv_1
+xda3 bb3 down3 vdd vss sg13g2_inv_1
+xdb3 b3 bb3 vdd vss sg13g2_inv_1
 * sources by W at equal L, weak inversion for 0.1 V of Vdsat at the slow corner
 xmps3 sp3 vbp vdd vdd sg13_lv_pmos w=15.27u l=0.5u ng=2 as=5.192p ad=2.901p ps=15.95u pd=0.76u
 xmpc3 cp3 vbcp sp3 vdd sg13_lv_pmos w=15.27u l=0.3u ng=2 as=5.192p ad=2.901p ps=15.95u pd=0.76u

@@ -6,14 +6,19 @@
 * logic model and its bridges
 .model cal_tobits adc_bridge(in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=10p fall_delay=10p)
 .model cal_tovolts dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
+* Vectors are listed most significant bit first, as d_cosim maps them.
 abits [cmp_out trim_ext4 trim_ext3 trim_ext2 trim_ext1 trim_ext0 trim_sel rst_n clk]
 + [d_cmp d_ext4 d_ext3 d_ext2 d_ext1 d_ext0 d_sel d_rst d_clk] cal_tobits
 alogic [d_cmp d_ext4 d_ext3 d_ext2 d_ext1 d_ext0 d_sel d_rst d_clk]
-+ [q_latch q_store q_dsel q_drst q_pos q_on3 q_on2 q_on1 q_on0 q_seldac q_calen q_done q_t4 q_t3 q_t2 q_t1 q_t0] cal_logic
-aout [q_latch q_store q_dsel q_drst q_pos q_on3 q_on2 q_on1 q_on0 q_seldac q_calen q_done q_t4 q_t3 q_t2 q_t1 q_t0]
-+ [l_latch l_store l_dsel l_drst l_pos l_on3 l_on2 l_on1 l_on0 l_seldac l_calen l_done l_t4 l_t3 l_t2 l_t1 l_t0] cal_tovolts
++ [q_latch q_store q_dsel q_drst q_down3 q_down2 q_down1 q_down0 q_up3 q_up2 q_up1 q_up0
++ q_seldac q_calen q_done q_t4 q_t3 q_t2 q_t1 q_t0] cal_logic
+aout [q_latch q_store q_dsel q_drst q_down3 q_down2 q_down1 q_down0 q_up3 q_up2 q_up1 q_up0
++ q_seldac q_calen q_done q_t4 q_t3 q_t2 q_t1 q_t0]
++ [l_latch l_store l_dsel l_drst down3 down2 down1 down0 up3 up2 up1 up0
++ l_seldac l_calen l_done l_t4 l_t3 l_t2 l_t1 l_t0] cal_tovolts
 
 * kit buffers between the logic and the analog blocks
+* The DAC's up and down controls enter kit inverters inside sine_dac, so they need none here.
 xb_t0 trim0 l_t0 vdd vss sg13g2_buf_1
 xb_t1 trim1 l_t1 vdd vss sg13g2_buf_1
 xb_t2 trim2 l_t2 vdd vss sg13g2_buf_1
@@ -22,11 +27,6 @@ xb_t4 trim4 l_t4 vdd vss sg13g2_buf_1
 xb_done cal_done l_done vdd vss sg13g2_buf_1
 xb_calen cal_en l_calen vdd vss sg13g2_buf_1
 xb_seldac sel_dac l_seldac vdd vss sg13g2_buf_1
-xb_on0 on0 l_on0 vdd vss sg13g2_buf_1
-xb_on1 on1 l_on1 vdd vss sg13g2_buf_1
-xb_on2 on2 l_on2 vdd vss sg13g2_buf_1
-xb_on3 on3 l_on3 vdd vss sg13g2_buf_1
-xb_pos pos l_pos vdd vss sg13g2_buf_1
 xb_drst det_rst l_drst vdd vss sg13g2_buf_1
 xb_dsel det_sel l_dsel vdd vss sg13g2_buf_1
 xb_store cmp_store l_store vdd vss sg13g2_buf_1
@@ -52,7 +52,7 @@ xc_outp outp vss cparasitic c=100f
 xc_outn outn vss cparasitic c=100f
 
 * calibration tone and reference taps
-xdac dacp dacn on0 on1 on2 on3 pos cal_en vcm ib_dac vdd vss sine_dac
+xdac dacp dacn up0 up1 up2 up3 down0 down1 down2 down3 cal_en vcm ib_dac vdd vss sine_dac
 xload dacp dacn tapp tapn vss dac_load
 xc_dacp dacp vss cparasitic c=80f
 xc_dacn dacn vss cparasitic c=80f

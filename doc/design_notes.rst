@@ -23,6 +23,11 @@ Detectors reset twice in every bit
    again after the output detectors are switched to the filter output. A single reset would carry
    the previous bit's peaks into the storage window.
 
+DAC steering decoded in the logic
+   The controller drives each DAC cell with an up and a down signal instead of a cell enable and a
+   common sign. The DAC then needs only kit inverter pairs at its inputs instead of sixteen AND and
+   NAND gates, which took 80 of the 460 transistors of the whole-circuit run.
+
 Offset storage held outside the search
    The comparator's storage switches stay closed during reset and lock, because its stored nodes
    have no other DC path and an operating point with them open was not found at slow with
@@ -78,3 +83,13 @@ Two-stage comparator preamplifier
 Detector bleed
    The detectors bleed 0.5 nA into 2 pF hold capacitors, and the PMOS follower's bulk is tied to
    vdd.
+
+Simulation settings
+-------------------
+
+Whole-circuit transient
+   The whole-circuit runs set reltol to 1e-3 and the truncation tolerance trtol (and xtrtol for
+   the XSPICE bridges) to 50, with a 100 ns maximum step. ngspice otherwise cuts trtol to 1 when
+   XSPICE devices are present. A 40 us master run at these settings settled within 0.8 mV of
+   the run at reltol 1e-4 and trtol 7, in a sixth of the CPU time. Device evaluation dominates: about 9.5 us per
+   PSP transistor and Newton iteration, against 1.5 us for an rppd resistor.

@@ -11,8 +11,8 @@ module cal_ctrl (
     output logic       cal_done,
     output logic       cal_en,
     output logic       sel_dac,
-    output logic [3:0] dac_on,
-    output logic       dac_pos,
+    output logic [3:0] dac_up,
+    output logic [3:0] dac_down,
     output logic       det_rst,
     output logic       det_sel,
     output logic       cmp_store,
@@ -128,8 +128,8 @@ module cal_ctrl (
             cal_done  <= 1'b0;
             cal_en    <= 1'b0;
             sel_dac   <= 1'b0;
-            dac_on    <= '0;
-            dac_pos   <= 1'b0;
+            dac_up    <= '0;
+            dac_down  <= '0;
             det_rst   <= 1'b1;
             det_sel   <= 1'b0;
             cmp_store <= 1'b1;
@@ -139,8 +139,9 @@ module cal_ctrl (
             cal_done  <= !running;
             cal_en    <= running;
             sel_dac   <= running;
-            dac_on    <= running ? level(step) : 4'b0000;
-            dac_pos   <= running && (step < 4'd8);
+            // Cells on steer up in the first half period and down in the second
+            dac_up    <= (running && !step[3]) ? level(step) : 4'b0000;
+            dac_down  <= (running && step[3]) ? level(step) : 4'b0000;
             det_rst   <= !running || (state == LOCK)
                          || (state == SEARCH && ((count >= TAP_RESET && count < STORE)
                                                  || (count >= OUT_RESET && count < TRACK)));

@@ -3,7 +3,7 @@
 
 module cal_ctrl_cosim (
     input  logic [8:0]  din,
-    output logic [16:0] dout
+    output logic [19:0] dout
 );
 
     cal_ctrl controller (
@@ -16,12 +16,12 @@ module cal_ctrl_cosim (
         .cal_done  (dout[5]),
         .cal_en    (dout[6]),
         .sel_dac   (dout[7]),
-        .dac_on    (dout[11:8]),
-        .dac_pos   (dout[12]),
-        .det_rst   (dout[13]),
-        .det_sel   (dout[14]),
-        .cmp_store (dout[15]),
-        .cmp_latch (dout[16])
+        .dac_up    (dout[11:8]),
+        .dac_down  (dout[15:12]),
+        .det_rst   (dout[16]),
+        .det_sel   (dout[17]),
+        .cmp_store (dout[18]),
+        .cmp_latch (dout[19])
     );
 
 endmodule

@@ -12,8 +12,8 @@ module cal_ctrl_tb;
     logic [4:0] trim_ext = 5'd0;
     logic       cmp_out;
     logic [4:0] trim;
-    logic       cal_done, cal_en, sel_dac, dac_pos, det_rst, det_sel, cmp_store, cmp_latch;
-    logic [3:0] dac_on;
+    logic       cal_done, cal_en, sel_dac, det_rst, det_sel, cmp_store, cmp_latch;
+    logic [3:0] dac_up, dac_down;
 
     int failures = 0;
     int reset_unknown = 0;
@@ -34,8 +34,8 @@ module cal_ctrl_tb;
     endtask
 
     task automatic count_unknown(input string when);
-        logic [21:0] outputs;
-        outputs = {trim, cal_done, cal_en, sel_dac, dac_on, dac_pos, det_rst, det_sel, cmp_store, cmp_latch};
+        logic [24:0] outputs;
+        outputs = {trim, cal_done, cal_en, sel_dac, dac_up, dac_down, det_rst, det_sel, cmp_store, cmp_latch};
         for (int index = 0; index < $bits(outputs); index++)
             if ($isunknown(outputs[index])) reset_unknown++;
         if ($isunknown(outputs)) $display("unknown output %b %s", outputs, when);
@@ -75,27 +75,36 @@ module cal_ctrl_tb;
         check(latch == 2, $sformatf("bit %0d: %0d clocks of latch, want 2", bit_index, latch));
     endtask
 
-    // Staircase: cells on follow 0 1 2 3 4 3 2 1 with the sign of the half period
+    function automatic int cells_on(input logic [3:0] cells);
+        int count = 0;
+        for (int index = 0; index < 4; index++) count += cells[index];
+        return count;
+    endfunction
+
+    // Staircase: cells on follow 0 1 2 3 4 3 2 1, up in the first half period and down in the second
     task automatic check_staircase();
         int expected[16] = '{0, 1, 2, 3, 4, 3, 2, 1, 0, 1, 2, 3, 4, 3, 2, 1};
         int level[48];
-        logic positive[48];
+        int direction[48];
         int start = -1;
         for (int clock = 0; clock < 48; clock++) begin
             @(posedge clk);
             #1;
-            level[clock] = $countones(dac_on);
-            positive[clock] = dac_pos;
-            check(dac_on == 4'((5'b1 << level[clock]) - 1), $sformatf("cells on %b are not a thermometer code", dac_on));
+            level[clock] = cells_on(dac_up | dac_down);
+            direction[clock] = (dac_up != 4'b0000) ? 1 : (dac_down != 4'b0000) ? -1 : 0;
+            check((dac_up & dac_down) == 4'b0000, "a cell steered up and down at once");
+            check((dac_up | dac_down) == 4'((5'b1 << level[clock]) - 1),
+                  $sformatf("cells on %b are not a thermometer code", dac_up | dac_down));
         end
         for (int clock = 1; clock < 32 && start < 0; clock++)
-            if (positive[clock] && !positive[clock - 1]) start = clock;
-        check(start >= 0, "no positive half period found");
+            if (level[clock - 1] == 0 && direction[clock] == 1) start = clock - 1;
+        check(start >= 0, "no start of a positive half period found");
         if (start >= 0)
             for (int step = 0; step < 16; step++) begin
                 check(level[start + step] == expected[step],
                       $sformatf("step %0d: %0d cells on, want %0d", step, level[start + step], expected[step]));
-                check(positive[start + step] == (step < 8), $sformatf("step %0d: wrong sign", step));
+                check(direction[start + step] == ((step % 8 == 0) ? 0 : (step < 8) ? 1 : -1),
+                      $sformatf("step %0d: wrong direction", step));
             end
     endtask
 
@@ -118,7 +127,8 @@ module cal_ctrl_tb;
         repeat (3) @(posedge clk);
         #1;
         check(trim == wanted[4:0], $sformatf("target %0d: search ended at %0d", wanted, trim));
-        check(!cal_en && !sel_dac && dac_on == 4'b0000, "calibration blocks still on after the search");
+        check(!cal_en && !sel_dac && dac_up == 4'b0000 && dac_down == 4'b0000,
+              "calibration blocks still on after the search");
     endtask
 
     task automatic check_done_time();
