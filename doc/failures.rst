@@ -92,3 +92,18 @@ Detector error with a mismatched amplitude
    The detector error measured with the output 13 % above the tap picked up the followers' gain
    below 1. The reference string in that run is now driven so that its tap matches the expected
    output.
+
+Whole circuit
+-------------
+
+Whole-circuit run too slow
+   The first whole-circuit transient took about 15 CPU minutes for 40 us, which would have been
+   over two hours for the calibration. The delay-cell clock generator was replaced by RC delays,
+   the DAC's gate logic moved into the controller, and the truncation tolerances were loosened
+   after a master run showed 0.8 mV of difference in the settled Vc. The calibration at typical
+   now takes about 31 minutes of CPU.
+
+Singular matrix at the master's operating point
+   With its supplies on from the start, the master's lock run in the model stopped on a singular
+   matrix in 11 of 30 draws, at the clock generator's cross-coupled gates. The supplies now ramp
+   up from zero, as in the whole-circuit run.

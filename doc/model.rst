@@ -47,7 +47,7 @@ Parameters
      - Block run
      - What is taken
    * - f_raw
-     - ``master`` locked at code 16 (30 us transient, bench phases into clock_gen's drivers, the
+     - ``master`` locked at code 16 (30 us transient, clocked through clock_gen, the
        slave's eight triode gates as load), then AC of ``lpf_core`` at that vc through the input
        mux's signal path with the ADC load
      - vc from three 8-clock averages, extended as one settling exponential; f-3dB of the
@@ -91,10 +91,8 @@ The calibration testbench calls ``tuned_lowpass.model_runs.predict(env)``, which
 runs at the plain corner and returns ``f3db_hz`` and ``code`` with every parameter, and prints the
 model's error against the transistors' whole-circuit calibration.
 
-A sample takes about two minutes of CPU, of which the master's lock is 80 s. The master is clocked
-by bench pulses through clock_gen's own output drivers with 6 ns of non-overlap (clock_gen gives
-5.9 ns at typical), because the delay chains of clock_gen cost about a minute of CPU for every
-microsecond of transient.
+The master is clocked through clock_gen from a 3.2 MHz bench pulse, and its lock runs with the
+same loosened truncation tolerances as the whole-circuit transient.
 
 What the model leaves out
 -------------------------

@@ -45,8 +45,9 @@ def master_deck(env, code):
         trims.append(f"rtrim{bit} trim{bit}_source trim{bit} 1k")
     lines = [
         spice.deck_head(env, f"Master loop locked at code {code}"),
-        "vvdd vdd 0 {vdd}",
-        "vvddh vddh 0 {vddh}",
+        "* supplies ramp up, so the clock generator's latch starts from a defined state",
+        "vvdd vdd 0 pwl(0 0 1u {vdd})",
+        "vvddh vddh 0 pwl(0 0 1u {vddh})",
         "vcm vcm 0 {vdd/2}",
         "iib vdd ib 10u",
         "",
@@ -64,6 +65,9 @@ def master_deck(env, code):
         *[f"xgate{index} vcm vcm vc 0 rmos_branch" for index in range(6)],
         *[f"xgateq{index} vcm vcm vc 0 rmos_q" for index in range(2)],
         "xwire vc 0 cparasitic c=200f",
+        "",
+        "* looser truncation tolerances, as in the whole-circuit run",
+        ".option reltol=1e-3 trtol=50",
         "",
         ".control",
         "set num_threads=1",
