@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+# A singular matrix during gmin stepping is only a warning; a failed analysis says one of these
 ERROR_PATTERN = re.compile(
-    r"^(error|.*\berror\b:|.*fatal|.*simulation interrupted|.*timestep too small|.*singular matrix)",
+    r"^(error|.*\berror\b:|.*fatal|.*simulation interrupted|.*timestep too small|.*aborted)",
     re.IGNORECASE | re.MULTILINE,
 )
 
