@@ -29,12 +29,8 @@ calibration blocks power down, and the master keeps tracking temperature and sup
 Every figure below is from the schematic (SPICE netlists with junction areas and estimated wire
 loads, no layout yet), or from the model or the logic where the row says so. The table is
 signoff's `spec/table.md` from a whole `signoff run signoff/tuned_lowpass.toml` on a clean clone
-of this revision at the tt, slow and fast corners. In that run the five phase-margin rows gave no
-value at slow because the runner then failed on a singular-matrix warning during gmin stepping;
-with that fixed, `signoff sim signoff/tuned_lowpass.toml loop_gain --corner slow` gave 92.5, 77.3,
-74.9, 69.5 and 98.6 degrees (opamp1, opamp2, CMFB1, CMFB2, integrator), and the typical corner
-gave 84.6, 70.1, 69.6, 63.8 and 96.9 degrees. Rows that are not met are listed in
-`signoff/pending` with their reasons.
+of this revision at the tt, slow and fast corners, which ended SIGNOFF OPEN. Rows that are not
+met are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -47,11 +43,11 @@ gave 84.6, 70.1, 69.6, 63.8 and 96.9 degrees. Rows that are not met are listed i
 | Calibrated -3 dB frequency, model over mismatch draws | at least 192, at most 208 | 211.47 | kHz | tt sample 28 | 197.28 | 211.47 | missed on the schematic |
 | Control voltage inside the tuning rail, both ends of the trim range | at least 0.3 |  | V |  |  |  | not measured |
 | Master-loop overshoot after a trim step | at least 0, at most 2 | 0.1908 | % | tt | 0.1908 | 0.2532 | met on the schematic |
-| Phase margin, first biquad opamp in its loop | at least 55 |  | deg |  |  |  | not measured |
-| Phase margin, second biquad opamp in its loop | at least 55 |  | deg |  |  |  | not measured |
-| Phase margin, common-mode loop of the first opamp | at least 55 |  | deg |  |  |  | not measured |
-| Phase margin, common-mode loop of the second opamp | at least 55 |  | deg |  |  |  | not measured |
-| Phase margin, master integrator amplifier in its loop | at least 55 |  | deg |  |  |  | not measured |
+| Phase margin, first biquad opamp in its loop | at least 55 | 76.9 | deg | fast | 76.9 | 92.46 | met on the schematic |
+| Phase margin, second biquad opamp in its loop | at least 55 | 63.14 | deg | fast | 63.14 | 77.3 | met on the schematic |
+| Phase margin, common-mode loop of the first opamp | at least 55 | 65.12 | deg | fast | 65.12 | 74.87 | met on the schematic |
+| Phase margin, common-mode loop of the second opamp | at least 55 | 59.17 | deg | fast | 59.17 | 69.47 | met on the schematic |
+| Phase margin, master integrator amplifier in its loop | at least 55 | 94.99 | deg | fast | 94.99 | 98.61 | met on the schematic |
 | Start-up from a supply ramp to settled bias and common mode | at least 0, at most 50 | 19.61 | us | fast | 19.61 | 28.13 | met on the schematic |
 | THD, 400 mVpp differential at 10 kHz, calibrated control voltage | at most -60 | -63.23 | dB | fast | -70.6 | -63.23 | met on the schematic |
 | THD within the stretch limit | at most -70 | -63.23 | dB | fast | -70.6 | -63.23 | missed on the schematic (stretch) |
