@@ -22,7 +22,8 @@ xamp vcraw sum vref ib vdd vddh vss master_amp
 xcint sum vcraw cap_cmim w=81.6u l=81.6u ; 10 pF, loop time constant near 2 us at typical; bottom plate on the driven side
 * The SC charge packet lands on this capacitor first, so the summing node dips about
 * 60 mV instead of slewing the output stage, and is settled again by the end of phase 2.
-xcsum vddh sum vddh vddh sg13_hv_pmos w=40u l=10u m=13 as=8p ad=8p ps=41u pd=41u ; 20 pF, inverted with vddh on its channel
+* Its oxide area gives 20 pF; the model's value for this MOS capacitor has not been checked.
+xcsum vddh sum vddh vddh sg13_hv_pmos w=40u l=10u m=13 as=8p ad=8p ps=41u pd=41u ; channel at vddh, gate on sum
 xwsum sum vss cparasitic c=30f
 xwraw vcraw vss cparasitic c=30f
 
