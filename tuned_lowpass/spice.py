@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -47,32 +48,48 @@ def deck_head(env, title):
     ])
 
 
-def run(deck, name, workdir, timeout=1800):
-    """Write DECK as NAME.sp in WORKDIR, run ngspice in batch mode, return its log text."""
+def run(deck, name, workdir, timeout=1800, progress=None):
+    """Write DECK as NAME.sp in WORKDIR, run ngspice in batch mode, return its log text.
+
+    Log lines that start with PROGRESS are echoed as they come, so a long run shows where it is.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     log = workdir / f"{name}.log"
     print(f"running ngspice on {path.name}", flush=True)
+    process = subprocess.Popen(
+        ["ngspice", "-b", path.name],
+        cwd=workdir,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+    )
+
+    # stop a run that outlives its time limit
+    timer = threading.Timer(timeout, process.kill)
+    timer.start()
+    lines = []
     try:
-        done = subprocess.run(
-            ["ngspice", "-b", path.name],
-            cwd=workdir,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            timeout=timeout,
-        )
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
-    log.write_text(done.stdout)
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {log}")
-    found = ERROR_PATTERN.search(done.stdout)
+        for line in process.stdout:
+            lines.append(line)
+            if progress and line.startswith(progress):
+                print(line.rstrip(), flush=True)
+        process.wait()
+    finally:
+        timed_out = not timer.is_alive() and process.returncode != 0
+        timer.cancel()
+    output = "".join(lines)
+    log.write_text(output)
+    if timed_out:
+        raise SimulationError(f"{name}: ngspice timed out after {timeout} s")
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {process.returncode}, see {log}")
+    found = ERROR_PATTERN.search(output)
     if found:
         raise SimulationError(f"{name}: ngspice reported '{found.group(0).strip()}', see {log}")
-    return done.stdout
+    return output
 
 
 def read_table(path, columns):
@@ -86,9 +103,32 @@ def read_table(path, columns):
     return {column: data[:, index] for index, column in enumerate(columns)}
 
 
+# SPICE scale suffixes, longest first so that meg is not read as m
+SUFFIXES = (("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
+            ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18))
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 3m, 1.5meg or 2e-3; fails on anything else."""
+    found = NUMBER.match(text.strip())
+    if not found:
+        raise SimulationError(f"'{text}' is not a number")
+    value, unit = float(found.group(1)), found.group(2).lower()
+    if not unit:
+        return value
+    for suffix, scale in SUFFIXES:
+        if unit.startswith(suffix):
+            return value * scale
+    raise SimulationError(f"'{text}' has an unknown scale suffix")
+
+
 def measured(log, name):
-    """Value of a '.meas' or 'print' line 'name = value' in a log; fails when absent."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    """Value of a '.meas' or 'print' line 'name = value' in a log; fails when absent or not a number."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
     if not found:
         raise SimulationError(f"no value for {name} in the ngspice log")
-    return float(found[-1])
+    value = spice_number(found[-1])
+    if value != value or value in (float("inf"), float("-inf")):
+        raise SimulationError(f"{name} is {found[-1]} in the ngspice log")
+    return value
