@@ -2,9 +2,9 @@ Design review findings
 ======================
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
-Each finding below was worked as a concrete case by hand. The fix is in the circuit or logic as
-built, and the last column names the run that shows it. A run marked *pending* is on the list in
-``signoff/pending``.
+Each finding below is a concrete failing case worked from the plan's figures. The fix is in the
+circuit or logic as built, and the last column names the run that shows it. A run marked
+*pending* is on the list in ``signoff/pending``.
 
 First review
 ------------
