@@ -6,7 +6,7 @@ import numpy as np
 
 from tuned_lowpass import measure, spice, whole
 
-STOP_US = 80.0
+STOP_US = 60.0
 TOLERANCE_V = {"vcm": 0.002, "output_cm": 0.003, "vc": 0.01}
 
 
