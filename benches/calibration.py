@@ -10,7 +10,16 @@ from tuned_lowpass import measure, model_runs, spice, whole
 RESET_RELEASE_US = 5.0
 STOP_US = 330.0
 CURRENT_WINDOW_US = 10.0
-BIT_ENDS_CLOCKS = [160 + 164 * (index + 1) for index in range(5)]
+PERIOD = 1.0 / whole.CLOCK_HZ
+
+# Clock counts from the first rising edge after the reset release: two synchroniser clocks,
+# 160 of lock, then 164 a bit. The logic samples each decision at the last clock of its bit
+# and raises cal_done one clock after the last one.
+SYNC_CLOCKS = 2
+LOCK_CLOCKS = 160
+BIT_CLOCKS = 164
+DECISION_CLOCKS = [SYNC_CLOCKS + LOCK_CLOCKS - 1 + BIT_CLOCKS * (index + 1) for index in range(5)]
+DONE_CLOCKS = DECISION_CLOCKS[-1] + 1
 
 
 def ac_deck(env, vc):
@@ -53,37 +62,93 @@ def ac_deck(env, vc):
 
 
 def code_at(table, time):
-    bits = [np.interp(time, table["time"], table[f"trim{index}"]) for index in range(5)]
-    return sum((1 << index) for index, level in enumerate(bits) if level > 0.5 * table["vdd"])
+    """Trim word on the buffered trim pins at TIME; fails unless every bit is a logic level."""
+    code = 0
+    for index in range(5):
+        high, error = measure.logic_level(table["time"], table[f"trim{index}"], time, table["vdd"])
+        if error > 0.1:
+            raise measure.MeasureError(f"trim{index} is not a logic level at {time * 1e6:.2f} us")
+        code |= int(high) << index
+    return code
+
+
+def clock_edges(table, supply):
+    """Rising clock edges from the first one after the reset release."""
+    release = measure.crossing_time(table["time"], table["rst_n"], 0.5 * supply, rising=True)
+    edges = measure.crossings(table["time"], table["clk"], 0.5 * supply, rising=True)
+    edges = edges[edges > release]
+    if len(edges) < DONE_CLOCKS + 1:
+        raise measure.MeasureError(f"{len(edges)} clock edges after the reset release, {DONE_CLOCKS + 1} needed")
+    return release, edges
+
+
+def decisions(table, edges, supply):
+    """Compared difference at each latch, and the decision's level at the edge that samples it."""
+    time = table["time"]
+    latches = measure.crossings(time, table["cmp_latch"], 0.5 * supply, rising=True)
+    results = []
+    for bit in range(5):
+        sample = edges[DECISION_CLOCKS[bit]]
+        latch = latches[(latches > sample - BIT_CLOCKS * PERIOD) & (latches < sample)]
+        if len(latch) != 1:
+            raise measure.MeasureError(f"{len(latch)} latch pulses in bit {4 - bit}")
+        levels = {name: float(np.interp(latch[0], time, table[name]))
+                  for name in ("max_out", "max_tap", "min_out", "min_tap")}
+        high, error = measure.logic_level(time, table["cmp_out"], sample, supply)
+        settled = measure.settled_for(time, table["cmp_out"], sample, supply) if error <= 0.1 else 0.0
+        results.append({
+            "bit": 4 - bit,
+            "max_diff": levels["max_out"] - levels["max_tap"],
+            "min_diff": levels["min_out"] - levels["min_tap"],
+            "high": high,
+            "level_error": error,
+            "settled": settled,
+        })
+    return results
 
 
 def main():
     env = spice.environment()
     workdir = env["dir"]
+    supply = env["vdd"]
     logic = whole.compile_logic(workdir)
 
     # whole-circuit transient
-    probes = "v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.vc) i(vvdd) i(vvddh)"
+    columns = ["time", "cal_done", "trim0", "trim1", "trim2", "trim3", "trim4", "vc", "i_vdd", "i_vddh",
+               "clk", "rst_n", "cmp_out", "cmp_latch", "max_out", "max_tap", "min_out", "min_tap"]
+    probes = ("v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.vc) i(vvdd) i(vvddh) "
+              "v(clk) v(rst_n) v(xdut.cmp_out) v(xdut.cmp_latch) "
+              "v(xdut.max_out) v(xdut.max_tap) v(xdut.min_out) v(xdut.min_tap)")
     deck = whole.transient_deck(env, logic, "Power-up calibration of the tuned low-pass filter",
                                 RESET_RELEASE_US, STOP_US, probes, "calibration.txt")
-    spice.run(deck, "calibration", workdir, timeout=3600)
-    table = spice.read_table(
-        workdir / "calibration.txt",
-        ["time", "cal_done", "trim0", "trim1", "trim2", "trim3", "trim4", "vc", "i_vdd", "i_vddh"],
-    )
-    table["vdd"] = env["vdd"]
+    spice.run(deck, "calibration", workdir, timeout=3600, progress="cosim:")
+    table = spice.read_table(workdir / "calibration.txt", columns)
+    table["vdd"] = supply
     time = table["time"]
 
-    done_s = measure.crossing_time(time, table["cal_done"], 0.5 * env["vdd"], rising=True, after=RESET_RELEASE_US * 1e-6)
-    print(f"cal_done at {done_s * 1e6:.2f} us", flush=True)
+    # cal_done exactly at the designed clock count
+    release, edges = clock_edges(table, supply)
+    done_s = measure.crossing_time(time, table["cal_done"], 0.5 * supply, rising=True, after=release)
+    done_clocks = int(np.count_nonzero(edges < done_s)) - 1
+    print(f"cal_done at {done_s * 1e6:.2f} us, {done_clocks} clocks after the first edge after reset", flush=True)
+    if done_clocks != DONE_CLOCKS:
+        raise spice.SimulationError(
+            f"cal_done rose {done_clocks} clocks after reset against the designed {DONE_CLOCKS}: "
+            "the logic saw extra or missing clock edges")
     if time[-1] < done_s + CURRENT_WINDOW_US * 1e-6:
         raise spice.SimulationError("transient ends before the current window after cal_done")
 
-    # code after each bit's decision
-    period = 1.0 / whole.CLOCK_HZ
-    start = RESET_RELEASE_US * 1e-6
-    sequence = [code_at(table, start + (clocks + 8) * period) for clocks in BIT_ENDS_CLOCKS]
+    # trial codes and the compared difference at each latch
+    sequence = [code_at(table, edges[index] + 8 * PERIOD) for index in DECISION_CLOCKS]
     final_code = code_at(table, time[-1])
+    trials = [16] + sequence[:-1]
+    results = decisions(table, edges, supply)
+    for trial, result in zip(trials, results):
+        compared = result["max_diff"] - result["min_diff"]
+        print(f"bit {result['bit']}: trial {trial}, max_out - max_tap {result['max_diff'] * 1e3:+.3f} mV, "
+              f"min_out - min_tap {result['min_diff'] * 1e3:+.3f} mV, compared {compared * 1e3:+.3f} mV, "
+              f"decision {'high' if result['high'] else 'low'} at {result['level_error'] * 100:.1f} % of vdd "
+              f"from its rail, settled {result['settled'] * 1e9:.0f} ns before the edge", flush=True)
 
     # supply current over whole clock periods at the end
     window = (time >= time[-1] - CURRENT_WINDOW_US * 1e-6)
@@ -101,6 +166,9 @@ def main():
     print(f"code = {final_code}")
     print(f"vc_v = {vc:.4f}")
     print(f"done_us = {done_s * 1e6:.2f}")
+    print(f"done_clocks = {done_clocks}")
+    print(f"decision_level_pct = {measure.worst([r['level_error'] * 100 for r in results], 'max'):.3f}")
+    print(f"decision_settle_ns = {measure.worst([r['settled'] * 1e9 for r in results], 'min'):.1f}")
     print(f"i_total_ma = {i_total * 1e3:.4f}")
     print(f"f3db_khz = {f3db / 1e3:.3f}", flush=True)
 

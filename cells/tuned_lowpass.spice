@@ -4,7 +4,10 @@
 + trim_ext0 trim_ext1 trim_ext2 trim_ext3 trim_ext4 cal_done trim0 trim1 trim2 trim3 trim4
 
 * logic model and its bridges
-.model cal_tobits adc_bridge(in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=10p fall_delay=10p)
+* Both input thresholds sit at vdd/2. An unknown band lets a timepoint on a clock edge give
+* the logic 0, X, 1, which Icarus counts as two rising edges, so the benches judge the sampled
+* analog levels by their own printed margins instead.
+.model cal_tobits adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model cal_tovolts dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 * Vectors are listed most significant bit first, as d_cosim maps them.
 abits [cmp_out trim_ext4 trim_ext3 trim_ext2 trim_ext1 trim_ext0 trim_sel rst_n clk]

@@ -24,4 +24,10 @@ module cal_ctrl_cosim (
         .cmp_latch (dout[19])
     );
 
+    // Report each trial word, so a long analog run shows its progress
+    always @(dout[5:0]) begin
+        $display("cosim: %0.2f us, trim %0d, cal_done %b", $realtime / 1000.0, dout[4:0], dout[5]);
+        $fflush;
+    end
+
 endmodule

@@ -181,3 +181,46 @@ def test_worst_fails_on_bad_input():
         measure.worst([1.0, float("nan")], "max")
     with pytest.raises(MeasureError):
         measure.worst([1.0], "middle")
+
+
+# edges and logic levels
+
+def test_crossings_of_a_square_wave_in_each_direction():
+    time = np.linspace(0.0, 4e-6, 4001)
+    clock = np.where((time % 1e-6) < 0.5e-6, 0.0, 1.2)
+    rising = measure.crossings(time, clock, 0.6, rising=True)
+    falling = measure.crossings(time, clock, 0.6, rising=False)
+    assert len(rising) == 4 and len(falling) == 4
+    assert rising[0] == pytest.approx(0.5e-6, abs=2e-9)
+    assert falling[0] == pytest.approx(1.0e-6, abs=2e-9)
+
+
+def test_crossings_fail_on_nan():
+    with pytest.raises(MeasureError):
+        measure.crossings([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], 0.5)
+
+
+def test_logic_level_high_and_low():
+    time = np.array([0.0, 1.0, 2.0])
+    assert measure.logic_level(time, np.array([1.0, 1.1, 1.2]), 1.0, 1.2) == (True, pytest.approx(0.1 / 1.2))
+    assert measure.logic_level(time, np.array([0.3, 0.06, 0.0]), 1.0, 1.2) == (False, pytest.approx(0.05))
+
+
+def test_logic_level_fails_outside_the_record():
+    with pytest.raises(MeasureError):
+        measure.logic_level([0.0, 1.0], [0.0, 1.2], 2.0, 1.2)
+
+
+def test_settled_for_counts_from_the_last_entry_into_the_band():
+    time = np.linspace(0.0, 100e-9, 1001)
+    ramp = np.clip((time - 20e-9) / 10e-9, 0.0, 1.0) * 1.2
+    # enters the upper 10 % at 29 ns, so 71 ns before an edge at 100 ns
+    assert measure.settled_for(time, ramp, 100e-9, 1.2) == pytest.approx(71e-9, abs=0.2e-9)
+    falling = 1.2 - ramp
+    assert measure.settled_for(time, falling, 100e-9, 1.2) == pytest.approx(71e-9, abs=0.2e-9)
+
+
+def test_settled_for_fails_at_a_mid_level():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(MeasureError):
+        measure.settled_for(time, np.full(11, 0.6), 0.5, 1.2)

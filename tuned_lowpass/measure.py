@@ -205,3 +205,45 @@ def worst(values, sense):
     if sense == "max":
         return max(values)
     raise MeasureError(f"unknown sense {sense!r}")
+
+
+def crossings(time, signal, level, rising=True):
+    """Every time at which SIGNAL crosses LEVEL in the given direction."""
+    time, signal = _vectors(time, signal)
+    _ascending(time, "time")
+    relative = signal - level
+    before, now = relative[:-1], relative[1:]
+    if rising:
+        found = np.nonzero((before < 0) & (now >= 0))[0]
+    else:
+        found = np.nonzero((before > 0) & (now <= 0))[0]
+    share = before[found] / (before[found] - now[found])
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+def logic_level(time, signal, edge, supply):
+    """Level of SIGNAL at EDGE: its logic value and its distance from that rail as a fraction of SUPPLY."""
+    time, signal = _vectors(time, signal)
+    _ascending(time, "time")
+    if supply <= 0:
+        raise MeasureError("supply must be positive")
+    if not time[0] <= edge <= time[-1]:
+        raise MeasureError("edge outside the record")
+    value = float(np.interp(edge, time, signal))
+    high = value > 0.5 * supply
+    error = (supply - value if high else value) / supply
+    return high, max(0.0, error)
+
+
+def settled_for(time, signal, edge, supply, band=0.1):
+    """Time before EDGE since SIGNAL last entered BAND (a fraction of SUPPLY) of the rail it holds at EDGE."""
+    high, error = logic_level(time, signal, edge, supply)
+    if error > band:
+        raise MeasureError(f"signal is {error * 100:.0f} % of the supply from its rail at the edge")
+    time, signal = _vectors(time, signal)
+    target = supply if high else 0.0
+    outside = np.nonzero((time <= edge) & (np.abs(signal - target) > band * supply))[0]
+    if len(outside) == 0:
+        return float(edge - time[0])
+    last = outside[-1]
+    return float(edge - time[last + 1])
