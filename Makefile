@@ -9,8 +9,13 @@ export PYTHONPATH := $(CURDIR)
 all: test
 
 # Power-up calibration of the whole circuit at the typical corner
+# The bench's own log is followed while it runs, because signoff prints only at the end.
+CALIBRATION_LOG := build/signoff/tuned_lowpass.sim.calibration/spec/calibration/tt/command.log
+
 calibrate:
-	signoff sim $(CONFIG) calibration --corner tt
+	@rm -f $(CALIBRATION_LOG); signoff sim $(CONFIG) calibration --corner tt & sim=$$!; \
+	tail --pid=$$sim -F -n +1 $(CALIBRATION_LOG) 2>/dev/null; \
+	wait $$sim
 
 # Unit tests of the measurement code, then the whole sign-off
 test: unit signoff

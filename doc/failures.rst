@@ -107,3 +107,16 @@ Singular matrix at the master's operating point
    With its supplies on from the start, the master's lock run in the model stopped on a singular
    matrix in 11 of 30 draws, at the clock generator's cross-coupled gates. The supplies now ramp
    up from zero, as in the whole-circuit run.
+
+Clock edges counted twice by the logic
+   The logic's input bridge had an unknown band from 0.35 to 0.65 of vdd. A timepoint inside it on
+   a clock edge gave Icarus 0, X, 1, which it counts as two rising edges, so a run at reltol 1e-4
+   and trtol 7 ran each bit in half its time and ended at code 15. Both thresholds now sit at
+   vdd/2, and the calibration bench fails unless cal_done rises exactly 982 clocks after the
+   first edge after reset.
+
+Silent wrong values in the benches
+   The log reader dropped a SPICE suffix (3m read as 3.0), and a trim bit between the rails read
+   as 0. The reader now scales suffixes and fails on any other text, and every trim bit must lie
+   within 10 % of vdd of a rail when the bench reads it.
+

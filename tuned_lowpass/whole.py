@@ -16,8 +16,15 @@ def compile_logic(workdir):
     return target
 
 
-def transient_deck(env, logic, title, reset_release_us, stop_us, probes, data_file, trim_sel=False):
-    """Supply ramp, clock, reset release and ADC load around tuned_lowpass; writes PROBES to DATA_FILE."""
+def _ramp(start_us):
+    """PWL points of a supply held at 0 until START_US, then at full value 1 us later."""
+    held = f"{start_us:g}u 0 " if start_us > 0 else ""
+    return f"0 0 {held}{start_us + 1:g}u"
+
+
+def transient_deck(env, logic, title, reset_release_us, stop_us, probes, data_file, trim_sel=False,
+                   vdd_start_us=0.0, vddh_start_us=0.0):
+    """Supply ramps, clock, reset release and ADC load around tuned_lowpass; writes PROBES to DATA_FILE."""
     period = 1.0 / CLOCK_HZ
     select = "{vdd}" if trim_sel else "0"
     lines = [
@@ -25,9 +32,9 @@ def transient_deck(env, logic, title, reset_release_us, stop_us, probes, data_fi
         f".include {spice.ROOT / 'cells' / 'tuned_lowpass.spice'}",
         f'.model cal_logic d_cosim simulation="ivlng" sim_args=["{logic}"]',
         "",
-        "* supplies ramp up together",
-        "vvdd vdd 0 pwl(0 0 1u {vdd})",
-        "vvddh vddh 0 pwl(0 0 1u {vddh})",
+        "* supplies ramp up in 1 us each",
+        f"vvdd vdd 0 pwl({_ramp(vdd_start_us)} {{vdd}})",
+        f"vvddh vddh 0 pwl({_ramp(vddh_start_us)} {{vddh}})",
         "",
         "* 3.2 MHz clock through 50 Ohm, controls through 1 kOhm",
         f"vclk clk_source 0 pulse(0 {{vdd}} {period / 2:.6e} 1n 1n {period / 2 - 1e-9:.6e} {period:.6e})",
