@@ -106,6 +106,10 @@ xblatch latch latch_src vdd 0 sg13g2_buf_1
 xcmp pmax_a pmax_b pmin_a pmin_b store latch en decision ibc vdd 0 comparator
 xload decision_buf decision vdd 0 sg13g2_buf_1
 
+* The last steps of the search leave the latch nearly metastable, where the timestep can
+* collapse. A 1 TOhm shunt on every node (about 1 pA) lets the solver through.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save v(decision)

@@ -52,9 +52,9 @@ xmt2 tail_2 ib vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 * same pair as the minima pair; its offset is stored behind it
 xm21 x2 ly tail_2 vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm22 y2 lx tail_2 vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 100 kOhm loads to vdd for a gain near 5
-xr21 x2 vdd vss rppd w=0.5u l=192u b=0
-xr22 y2 vdd vss rppd w=0.5u l=192u b=0
+* 150 kOhm loads to vdd for a gain near 7
+xr21 x2 vdd vss rppd w=0.5u l=288u b=0
+xr22 y2 vdd vss rppd w=0.5u l=288u b=0
 * 0.5 pF coupling to the latch, large against its 70 fF input
 xcy2 y2 ly2 cap_cmim w=18.25u l=18.25u
 xcx2 x2 lx2 cap_cmim w=18.25u l=18.25u
@@ -81,14 +81,15 @@ xmslx2p lx2 storeb vref vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p
 * strobed latch
 * tail switched by the strobe
 xmtl tail_l clock vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 8u/1u input pair: 2 mV of Vth mismatch, divided by a gain near 8 ahead of it
-xml1 d1 ly2 tail_l vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xml2 d2 lx2 tail_l vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* cross-coupled pair, 2u/0.25u to keep its mismatch near 5 mV
-xmln1 s1 s2 d1 vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmln2 s2 s1 d2 vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmlp1 s1 s2 vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmlp2 s2 s1 vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The latch's offset is not stored and reaches the input divided by the preamps' gain near 6,
+* so its pairs are large: 16u/2u at the input and 8u/0.5u cross-coupled.
+xml1 d1 ly2 tail_l vss sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xml2 d2 lx2 tail_l vss sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* cross-coupled pair
+xmln1 s1 s2 d1 vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmln2 s2 s1 d2 vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmlp1 s1 s2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmlp2 s2 s1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * precharge while the strobe is low
 xmr1 s1 clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmr2 s2 clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
