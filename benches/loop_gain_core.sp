@@ -28,39 +28,60 @@ xw8 f2n vss cparasitic c=20f
 xw9 vc vss cparasitic c=50f
 .ends loop_biquad
 
-* ADC and peak detector load, input switch resistance
-.subckt loop_load outp outn vcm
-cadc1 outp vcm 2p
-cadc2 outn vcm 2p
-radc1 outp vcm 100k
-radc2 outn vcm 100k
-cpd1 outp vcm 100f
-cpd2 outn vcm 100f
+* ADC and peak detector load, returned to the ADC's own reference
+.subckt loop_load outp outn ref
+cadc1 outp ref 2p
+cadc2 outn ref 2p
+radc1 outp ref 100k
+radc2 outn ref 100k
+cpd1 outp ref 100f
+cpd2 outn ref 100f
 .ends loop_load
+
+* source impedance and input multiplexer, DAC side idle on its string's impedance
+.subckt loop_input srcp srcn inp inn vcm vddh
+rsp srcp sp 1k
+rsn srcn sn 1k
+xmux sp sn dacp dacn inp inn g_sig g_dac 0 input_mux
+rgon vddh g_sig 1k
+rgoff g_dac 0 1k
+ridle1 dacp vcm 10k
+ridle2 dacn vcm 10k
+xcp inp 0 cparasitic c=50f
+xcn inn 0 cparasitic c=50f
+.ends loop_input
 
 * supplies and references
 vdd vdd 0 {vdd}
-vcm vcm 0 {vdd/2}
-vvc vc 0 1.9
+vddh vddh 0 {vddh}
+vcmref vcmref 0 {vdd/2}
+rcm vcmref vcm 10k
+vadc adcref 0 {vdd/2}
 vsp sp 0 {vdd/2} ac 0.5
 vsn sn 0 {vdd/2} ac 0.5 180
 vsq sq 0 {vdd/2}
-rsp sp inp 130
-rsn sn inn 130
-rsq1 sq inq 130
-rsq2 sq inqn 130
+
+* vc for every copy through its own ripple filter from one searched level
+vraw vcraw 0 1.9
+xflt0 vcraw vc0 0 master_filter
+xflt1 vcraw vc1 0 master_filter
+xflt2 vcraw vc2 0 master_filter
+xflt3 vcraw vc3 0 master_filter
+xflt4 vcraw vc4 0 master_filter
 
 * trim reference: the real core at the searched vc
 iref1 vdd ib01 10u
 iref2 vdd ib02 10u
-xtrim inp inn outp outn vc vcm ib01 ib02 vdd 0 lpf_core
-xloadt outp outn vcm loop_load
+xin0 sp sn inp inn vcm vddh loop_input
+xtrim inp inn outp outn vc0 vcm ib01 ib02 vdd 0 lpf_core
+xloadt outp outn adcref loop_load
 
 * opamp1 differential loop
 ia11 vdd ib11 10u
 ia12 vdd ib12 10u
-xl1 inq inqn vc vcm ib11 ib12 vdd 0 a1rp a1rn a1fp a1fn a1o2p a1o2n a1o2p a1o2n loop_biquad
-xload1 a1o2p a1o2n vcm loop_load
+xin1 sq sq q1p q1n vcm vddh loop_input
+xl1 q1p q1n vc1 vcm ib11 ib12 vdd 0 a1rp a1rn a1fp a1fn a1o2p a1o2n a1o2p a1o2n loop_biquad
+xload1 a1o2p a1o2n adcref loop_load
 vza1p a1fp a1rp dc 0 ac 1
 vza1n a1fn a1rn dc 0 ac 1 180
 iza1p 0 a1fp dc 0 ac 0
@@ -69,8 +90,9 @@ iza1n 0 a1fn dc 0 ac 0
 * opamp2 differential loop
 ia21 vdd ib21 10u
 ia22 vdd ib22 10u
-xl2 inq inqn vc vcm ib21 ib22 vdd 0 a2o1p a2o1n a2o1p a2o1n a2rp a2rn a2fp a2fn loop_biquad
-xload2 a2fp a2fn vcm loop_load
+xin2 sq sq q2p q2n vcm vddh loop_input
+xl2 q2p q2n vc2 vcm ib21 ib22 vdd 0 a2o1p a2o1n a2o1p a2o1n a2rp a2rn a2fp a2fn loop_biquad
+xload2 a2fp a2fn adcref loop_load
 vza2p a2fp a2rp dc 0 ac 1
 vza2n a2fn a2rn dc 0 ac 1 180
 iza2p 0 a2fp dc 0 ac 0
@@ -79,8 +101,9 @@ iza2n 0 a2fn dc 0 ac 0
 * opamp1 common-mode loop, the same break driven in phase
 ic11 vdd ib31 10u
 ic12 vdd ib32 10u
-xl3 inq inqn vc vcm ib31 ib32 vdd 0 c1rp c1rn c1fp c1fn c1o2p c1o2n c1o2p c1o2n loop_biquad
-xload3 c1o2p c1o2n vcm loop_load
+xin3 sq sq q3p q3n vcm vddh loop_input
+xl3 q3p q3n vc3 vcm ib31 ib32 vdd 0 c1rp c1rn c1fp c1fn c1o2p c1o2n c1o2p c1o2n loop_biquad
+xload3 c1o2p c1o2n adcref loop_load
 vzc1p c1fp c1rp dc 0 ac 1
 vzc1n c1fn c1rn dc 0 ac 1
 izc1p 0 c1fp dc 0 ac 0
@@ -89,8 +112,9 @@ izc1n 0 c1fn dc 0 ac 0
 * opamp2 common-mode loop
 ic21 vdd ib41 10u
 ic22 vdd ib42 10u
-xl4 inq inqn vc vcm ib41 ib42 vdd 0 c2o1p c2o1n c2o1p c2o1n c2rp c2rn c2fp c2fn loop_biquad
-xload4 c2fp c2fn vcm loop_load
+xin4 sq sq q4p q4n vcm vddh loop_input
+xl4 q4p q4n vc4 vcm ib41 ib42 vdd 0 c2o1p c2o1n c2o1p c2o1n c2rp c2rn c2fp c2fn loop_biquad
+xload4 c2fp c2fn adcref loop_load
 vzc2p c2fp c2rp dc 0 ac 1
 vzc2n c2fn c2rn dc 0 ac 1
 izc2p 0 c2fp dc 0 ac 0
@@ -98,20 +122,23 @@ izc2n 0 c2fn dc 0 ac 0
 
 .control
 set num_threads=1
+* Newton fails with the ripple filters in place; a 40 us transient op from zero lets vc settle
+* behind them, where the default 10 us leaves it 3 % short.
+optran 0 0 0 100n 40u 0
 set wr_singlescale
 unset wr_vecnames
-save outp outn a1rp a1rn a1fp a1fn a2rp a2rn a2fp a2fn c1rp c1rn c1fp c1fn c2rp c2rn c2fp c2fn
+save outp outn vc0 inp inn a1rp a1rn a1fp a1fn a2rp a2rn a2fp a2fn c1rp c1rn c1fp c1fn c2rp c2rn c2fp c2fn
 save vza1p#branch vza1n#branch vza2p#branch vza2n#branch vzc1p#branch vzc1n#branch vzc2p#branch vzc2n#branch
 
-* bisect vc for a 200 kHz corner on the real core
+* bisect the level behind the filters for a 200 kHz corner on the real core
 let vlow = 1.3
 let vhigh = 3.0
 let step = 0
 while step < 14
   let vmid = (vlow + vhigh) / 2
-  alter vvc = vmid
+  alter vraw = vmid
   ac dec 40 10k 1meg
-  let hdb = db(v(outp) - v(outn))
+  let hdb = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
   let f3 = -1
   meas ac g0 find hdb at=10k
   let level = g0 - 3.0103
@@ -128,8 +155,15 @@ while step < 14
   let step = step + 1
 end
 let vcx = (vlow + vhigh) / 2
-alter vvc = vcx
-echo "loop gain at vc = $&vcx V"
+alter vraw = vcx
+set level = "$&vcx"
+op
+let vc_op = v(vc0)
+echo "loop gain at vc = $&vc_op V, level $level V"
+if abs(vc_op - $level) > 1m
+  echo "vc did not settle at the operating point"
+  quit 1
+end
 
 * voltage injection
 ac dec 40 1k 1g

@@ -1,16 +1,19 @@
 #!/usr/bin/env python3
 """Output noise of the biquad core at its calibrated vc"""
 
-# The figure is an estimate from .noise on the core's operating point: ngspice has no periodic
-# noise analysis, so noise folded by the master's clock is not in it.
+# The figure is an estimate from .noise on the core's operating point. The clocked master has no
+# operating point for .noise, so vc comes from a searched level through the master's ripple
+# filter, whose resistors are in the run. ngspice has no periodic noise analysis, so noise that
+# the master's 3.2 MHz clock folds onto vc is not in the figure.
 
 import re
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from thd import core_circuit, search_vc  # noqa: E402
+from core_bench import OP_SETTINGS, TARGET_HZ, core_circuit, filtered_vc, search_vc  # noqa: E402
 from tuned_lowpass import measure, spice  # noqa: E402
 
 BAND_HZ = (1e3, 200e3)
@@ -20,14 +23,16 @@ CONTRIBUTION = re.compile(r"^onoise_total_(\S.*?)\s*=\s*(\S+)\s*$", re.MULTILINE
 
 def main():
     env = spice.environment()
-    vc = search_vc(env, "noise_search")
+    vc = search_vc(env, "noise_search", "signal", TARGET_HZ)
 
     # noise at the differential output, per-device totals over the band
-    sources = ("vsp sp 0 dc {vdd/2} ac 1", "vsn sn 0 dc {vdd/2}")
-    deck = spice.deck_head(env, "Output noise of the biquad core") + core_circuit(f"vvc vc 0 {vc:.6f}", *sources) + f"""
+    sources = ("vdp drive_p 0 dc {vdd/2} ac 1", "vdn drive_n 0 dc {vdd/2}")
+    deck = spice.deck_head(env, "Output noise of the biquad core") + core_circuit(
+        "signal", *sources, filtered_vc(vc)) + f"""
 .control
 set num_threads=1
-noise v(outp,outn) vsp dec 50 {SWEEP_HZ[0]:g} {SWEEP_HZ[1]:g} 1
+{OP_SETTINGS}
+noise v(outp,outn) vdp dec 50 {SWEEP_HZ[0]:g} {SWEEP_HZ[1]:g} 1
 setplot noise1
 set wr_singlescale
 unset wr_vecnames
@@ -55,9 +60,16 @@ print all
     if negative or not resistors or silent:
         raise spice.SimulationError("implausible noise contributions")
 
+    # largest contributors, for the record
+    ranked = sorted(contributions, key=lambda item: item[1], reverse=True)
+    total = sum(value for _, value in contributions)
+    for name, value in ranked[:5]:
+        print(f"  {100 * value / total:5.1f} % {name}", flush=True)
+
     data = spice.read_table(env["dir"] / "noise_density.txt", ["freq", "density"])
     noise = measure.integrated_noise_vrms(data["freq"], data["density"], *BAND_HZ)
-    print(f"vc_v = {vc:.4f}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"vc {vc:.4f} V, ngspice CPU time {cpu:.1f} s", flush=True)
     print(f"vn_uvrms = {noise * 1e6:.2f}")
 
 

@@ -1,0 +1,160 @@
+"""Biquad core with its neighbours, for the core benches"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tuned_lowpass import measure, spice  # noqa: E402
+
+TARGET_HZ = 200e3
+# Code 0 puts 0.92 of the code-16 C_X in the master, so the search reaches no lower corner
+LOWEST_HZ = 0.92 * TARGET_HZ
+VC_LOW = 1.3
+VC_HIGH = 3.0
+SEARCH_STEPS = 14
+# Newton fails on the operating point with the ripple filter in place, and the transient op that
+# follows stops at 10 us by default, which leaves vc about 3 % short of its level behind the
+# filter (time constant near 3 us). Go straight to a 40 us transient op: the failed Newton and
+# gmin steps leave a start from which it can stop with timestep too small or rail the opamps.
+OP_SETTINGS = "optran 0 0 0 100n 40u 0"
+# largest accepted difference between vc at the operating point and its level
+VC_SETTLED_V = 1e-3
+
+
+def core_circuit(path, drive_p, drive_n, vc_lines):
+    """lpf_core behind the input multiplexer, loaded by the ADC and the peak detectors.
+
+    PATH is "signal" or "dac": the multiplexer side that carries the drive. The drive lines
+    define nodes drive_p and drive_n; vc_lines define node vc.
+    """
+    if path not in ("signal", "dac"):
+        raise ValueError(f"unknown path {path}")
+    on, off = ("g_sig", "g_dac") if path == "signal" else ("g_dac", "g_sig")
+    source_p, source_n = ("inp", "inn") if path == "signal" else ("dacp", "dacn")
+    idle_p, idle_n = ("dacp", "dacn") if path == "signal" else ("inp", "inn")
+    lines = [
+        "* supplies, common mode and the opamps' bias references",
+        "vdd vdd 0 {vdd}",
+        "vddh vddh 0 {vddh}",
+        "vcmref vcmref 0 {vdd/2}",
+        "rcm vcmref vcm 10k",
+        "iib1 vdd ib1 10u",
+        "iib2 vdd ib2 10u",
+        "",
+        "* control voltage",
+        *vc_lines,
+        "",
+        "* multiplexer gates from the bench through 1 kOhm",
+        f"rgon vddh {on} 1k",
+        f"rgoff {off} 0 1k",
+    ]
+    if path == "dac":
+        lines += [
+            "",
+            "* tone through the DAC's load string",
+            f"rsp drive_p {source_p} 10k",
+            f"rsn drive_n {source_n} 10k",
+            f"xload {source_p} {source_n} tapp tapn 0 dac_load",
+        ]
+    else:
+        lines += [
+            "",
+            "* signal source impedance",
+            f"rsp drive_p {source_p} 1k",
+            f"rsn drive_n {source_n} 1k",
+        ]
+    lines += [
+        drive_p,
+        drive_n,
+        f"ridle1 {idle_p} vcm 10k",
+        f"ridle2 {idle_n} vcm 10k",
+        "xmux inp inn dacp dacn slave_p slave_n g_sig g_dac 0 input_mux",
+        "xcsp slave_p 0 cparasitic c=50f",
+        "xcsn slave_n 0 cparasitic c=50f",
+        "",
+        "xdut slave_p slave_n outp outn vc vcm ib1 ib2 vdd 0 lpf_core",
+        "",
+        "* ADC and peak detector load, returned to the ADC's own reference",
+        "vadc adcref 0 {vdd/2}",
+        "cadc1 outp adcref 2p",
+        "cadc2 outn adcref 2p",
+        "radc1 outp adcref 100k",
+        "radc2 outn adcref 100k",
+        "cpd1 outp adcref 100f",
+        "cpd2 outn adcref 100f",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def filtered_vc(level):
+    """vc through the master's ripple filter from a bench level at its input."""
+    return [f"vraw vcraw 0 {level:.6f}", "xflt vcraw vc 0 master_filter"]
+
+
+def search_vc(env, name, path, target_hz):
+    """Bisect the level behind the ripple filter until the core's -3 dB frequency is TARGET_HZ."""
+    drive = ("vdp drive_p 0 dc {vdd/2} ac 0.5", "vdn drive_n 0 dc {vdd/2} ac 0.5 180")
+    deck = spice.deck_head(env, "Search of vc for the biquad core") + core_circuit(
+        path, *drive, filtered_vc(1.9)) + f"""
+.control
+set num_threads=1
+{OP_SETTINGS}
+save outp outn slave_p slave_n vc
+let vlow = {VC_LOW}
+let vhigh = {VC_HIGH}
+let step = 0
+while step < {SEARCH_STEPS}
+  let vmid = (vlow + vhigh) / 2
+  alter vraw = vmid
+  ac dec 40 10k 1meg
+  let hdb = db(v(outp) - v(outn)) - db(v(slave_p) - v(slave_n))
+  let f3 = -1
+  meas ac g0 find hdb at=10k
+  let level = g0 - 3.0103
+  meas ac f3 when hdb=level
+  if f3 < 0
+    echo "search failed: no -3 dB point at vc = $&vmid"
+    quit 1
+  end
+  if f3 > {target_hz:g}
+    let vhigh = vmid
+  else
+    let vlow = vmid
+  end
+  let step = step + 1
+end
+let vc_search = (vlow + vhigh) / 2
+print vc_search
+alter vraw = vc_search
+op
+let vc_op = v(vc)
+print vc_op
+ac dec 100 1k 2meg
+let response = mag(v(outp) - v(outn)) / mag(v(slave_p) - v(slave_n))
+set wr_singlescale
+unset wr_vecnames
+wrdata {name}_response.txt response
+.endc
+.end
+"""
+    log = spice.run(deck, name, env["dir"])
+    vc = spice.measured(log, "vc_search")
+    check_operating_point(log, vc)
+
+    # check the corner from the written response, not from the search's own measure
+    data = spice.read_table(env["dir"] / f"{name}_response.txt", ["freq", "magnitude"])
+    corner = measure.f3db_hz(data["freq"], data["magnitude"])
+    print(f"vc search: {vc:.4f} V gives f3dB = {corner / 1e3:.2f} kHz against {target_hz / 1e3:.1f}", flush=True)
+    if abs(corner / target_hz - 1) > 0.005:
+        raise spice.SimulationError(f"vc search ended at {corner / 1e3:.2f} kHz, not {target_hz / 1e3:.1f}")
+    if not VC_LOW + 0.01 < vc < VC_HIGH - 0.01:
+        raise spice.SimulationError(f"vc search ran to the end of its range at {vc:.3f} V")
+    return vc
+
+
+def check_operating_point(log, level):
+    """Fail unless vc at the last operating point equals its level behind the filter."""
+    vc = spice.measured(log, "vc_op")
+    if abs(vc - level) > VC_SETTLED_V:
+        raise spice.SimulationError(f"vc at the operating point is {vc:.4f} V against its level {level:.4f} V")
