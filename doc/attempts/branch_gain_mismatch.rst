@@ -29,10 +29,21 @@ Attempt 2: branches sized for the tone's compression
 Run: as attempt 1, rppd 10 um with W/L = 2.4u/16u. The tt row runs the same bench at tt.
 
 Result: 1.68 % without mismatch; 30 draws from 0.36 to 2.90 %, sigma 0.66 %, mean plus 3 sigma
-3.60 %.
+3.60 %. At tt, 30 draws from 0.18 to 1.67 %, sigma 0.41 %, mean plus 3 sigma 2.18 %.
 
 Cause: as in attempt 1; the device now carries 98 % of the branch, so the common-mode
 sensitivity rises.
+
+Attempt 3: committed sizing
+---------------------------
+
+Run: as attempt 2, rppd 6 um with W/L = 2.4u/16u, at tt and at fast, -40 C, code 0.
+
+Result: at fast, -40 C, code 0, 1.57 % in the first draw, 30 draws from 0.37 to 2.95 %, sigma
+0.67 %, mean plus 3 sigma 3.65 %. At tt, 30 draws from 0.19 to 1.72 %, sigma 0.42 %, mean plus
+3 sigma 2.24 %.
+
+Cause: as in attempt 2.
 
 Next: hold the opamps' output common mode to vcm within a fraction of a millivolt (a
 common-mode amplifier with gain instead of diode loads), or take the summing-node and output

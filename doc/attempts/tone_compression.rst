@@ -1,6 +1,9 @@
 Tone compression of the core
 ============================
 
+The row is met with the fourth sizing below. The earlier attempts are kept because they show
+what sets the compression at each corner.
+
 The project's row holds the core's gain at 200 kHz with the calibration tone (0.15 V peak a
 side at the slave's inputs) within 0.3 % of its small-signal gain, at the three sign-off corners
 with vc searched for a 200 kHz corner, and at fast, -40 C with vc searched for the corner of
@@ -47,12 +50,22 @@ Attempt 3: higher overdrive, smaller poly share
 Runs: rppd 40 um, 20 um and 10 um, each with W/L = 2.4u/16u; rppd 128 um with 4u/16u.
 
 Result: at slow, 0.35 %, 0.33 % and 0.30 %, and 0.43 % with 128 um; at fast, -40 C, code 0,
-0.26 %, 0.17 %, 0.11 % and 0.71 %. The final choice, 10 um and 2.4u/16u, gives 0.29 % at tt,
-0.30 % at slow (0.3026 %, over the row by 0.003) and 0.25 % at fast.
+0.26 %, 0.17 %, 0.11 % and 0.71 %. With 10 um the row misses only at slow (0.3026 %); tt gives
+0.29 % and fast 0.25 %.
 
 Cause: W/L cannot fall further, because vc at slow, 85 C, code 31 is already 2.61 V against the
 2.7 V that the 3.0 V rail allows.
 
-Next: the common-mode path is the remaining term. A lower common-mode impedance at the summing
-nodes at 400 kHz, or a tone of 0.13 V peak a side (compression falls with the square of the
-amplitude), would each bring slow under 0.3 %. The tone belongs to the DAC.
+Next: a still smaller poly share.
+
+Attempt 4: 3 squares of poly
+----------------------------
+
+Run: rppd 6 um with W/L = 2.4u/16u, the committed sizing.
+
+Result: met at every point: 0.28 % at tt, 0.29 % at slow, 0.24 % at fast and 0.08 % at fast,
+-40 C, code 0. vc at slow, 85 C, code 31 (the corner of 1.075 times 200 kHz) is 2.59 V.
+
+The margin at slow is 0.01 %. The common-mode path is the remaining term: a lower
+common-mode impedance at the summing nodes at 400 kHz, or a tone of 0.13 V peak a side
+(compression falls with the square of the amplitude), would each add margin.
