@@ -84,8 +84,21 @@ Detector bleed
    The detectors bleed 0.5 nA into 2 pF hold capacitors, and the PMOS follower's bulk is tied to
    vdd.
 
+Latch sized for its unstored offset
+   Offset storage removes the preamplifiers' offsets but not the strobed latch's, which reaches
+   the input divided by the preamplifiers' gain. The latch has a 16u/2u input pair and 8u/0.5u
+   cross-coupled devices, and the second stage 150 kOhm loads. Over 30 draws the trip point's
+   sigma is 0.21 mV at tt, 0.14 mV at slow and 0.35 mV at fast (comparator bench, schematic).
+
 Simulation settings
 -------------------
+
+Logic input thresholds
+   The co-simulation's input bridge switches at vdd/2 with no unknown band, as a standard cell
+   does. The analog levels that the logic samples are judged instead by the calibration bench,
+   which prints the comparator decision's distance from its rail and its settling time at each
+   sampling edge, and checks that cal_done rises exactly 982 clocks after the first edge after
+   reset.
 
 Whole-circuit transient
    The whole-circuit runs set reltol to 1e-3 and the truncation tolerance trtol (and xtrtol for

@@ -76,6 +76,17 @@ DAC headroom
    The DAC's PMOS sources kept only 25 mV beyond Vdsat at typical with a 16 kOhm level shift. The
    shift is now 19.5 kOhm.
 
+Comparator offset from the latch
+   With the preamplifiers' offsets stored, the trip point still had a sigma of 0.53 mV over 30
+   draws at tt (1.6 mV at 3 sigma against the designed 1 mV). Larger latch devices brought it
+   to 0.29 mV, which showed the latch's own offset as the main term, and 150 kOhm second-stage
+   loads to 0.21 mV at tt and 0.35 mV at fast.
+
+Comparator trip search stopped at slow
+   With the larger latch, one slow draw stopped on 'timestep too small' 7 ns after the strobe
+   in the last step of the trip search, where the latch is nearly metastable. The trip deck now
+   sets a 1 TOhm shunt on every node.
+
 Comparator operating point
    The comparator's storage nodes had no DC path with storage open, and the operating point
    failed at slow with mismatch. Storage is now held closed whenever the comparator is not
