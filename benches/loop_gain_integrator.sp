@@ -1,9 +1,10 @@
-* Master loop, broken at the integrator amplifier's output
-* The SC resistor is replaced by its average: C_X is held in phase 1 (across va and vref, off
-* the summing node), and bench current sources take (sum - 2 vref + va)/66.3 kOhm, 1/(f C_X)
-* at code 16, from the summing node and from va and return twice that into vref, as the
-* clocked C_X does. The break is at the amplifier's output, so the returned signal passes
-* through both the integrating capacitor and the replica, as in the clocked loop.
+* Master loop broken by double injection at the integrator amplifier's output
+* It must follow cells/master.spice device for device. The SC resistor stands still in phase 1,
+* so its bank loads va and vref as in that phase, and an rppd of 1/(f C_X) at code 16 from the
+* summing node to a divider tap near 2 vref - va carries its average current. The held reference
+* is a DC level in this analysis, so the amplifier's reference input sits on vref. Two more
+* rppd carry the average charge that the bank draws from va and returns into vref, so the
+* references and vc sit near their clocked levels.
 
 * supplies and bias
 vlgi_vdd lgi_vdd 0 {vdd}
@@ -13,40 +14,64 @@ vlgi_on lgi_on 0 {vdd}
 
 * references and replica
 xlgi_ref lgi_va lgi_vref lgi_vdd 0 master_ref
-xlgi_rep1 lgi_va lgi_mid1 lgi_node 0 rmos_branch
-xlgi_rep2 lgi_sum lgi_mid1 lgi_node 0 rmos_branch
-xlgi_rep3 lgi_va lgi_mid2 lgi_node 0 rmos_branch
-xlgi_rep4 lgi_sum lgi_mid2 lgi_node 0 rmos_branch
+xlgi_rep1 lgi_va lgi_mid1 lgi_raw 0 rmos_branch
+xlgi_rep2 lgi_sum lgi_mid1 lgi_raw 0 rmos_branch
+xlgi_rep3 lgi_va lgi_mid2 lgi_raw 0 rmos_branch
+xlgi_rep4 lgi_sum lgi_mid2 lgi_raw 0 rmos_branch
 
 * SC resistor held in phase 1, code 16, and its average
 xlgi_sc lgi_sum lgi_va lgi_vref lgi_on 0 0 lgi_on 0 0 0 0 lgi_on lgi_vdd 0 master_sc
-blgi_scx lgi_sum 0 i=(v(lgi_sum)-2*v(lgi_vref)+v(lgi_va))/66.3k
-blgi_sca lgi_va 0 i=(v(lgi_sum)-2*v(lgi_vref)+v(lgi_va))/66.3k
-blgi_scr 0 lgi_vref i=2*(v(lgi_sum)-2*v(lgi_vref)+v(lgi_va))/66.3k
+xlgi_avg lgi_sum lgi_vb 0 rppd w=1u l=255u b=0
+xlgi_vbtop lgi_vdd lgi_vb 0 rppd w=1u l=100u b=0
+xlgi_vbbot lgi_vb 0 0 rppd w=1u l=14u b=0
+xlgi_avgva lgi_va lgi_vref 0 rppd w=1u l=255u b=0
+xlgi_avgret lgi_vdd lgi_vref 0 rppd w=1u l=620u b=0
 
-* integrating capacitor and summing-node capacitance, as in the master
-xlgi_cint lgi_sum lgi_node cap_cmim w=81.6u l=81.6u
-xlgi_csum lgi_vddh lgi_sum lgi_vddh lgi_vddh sg13_hv_pmos w=40u l=10u m=13 as=8p ad=8p ps=41u pd=41u
+* integrator as in the master
+xlgi_amp lgi_out lgi_sum lgi_vref lgi_ib lgi_vdd lgi_vddh 0 master_amp
+xlgi_cint lgi_sum lgi_raw cap_cmim w=81.6u l=81.6u
+xlgi_csum 0 lgi_sum 0 0 sg13_lv_nmos w=40u l=10u m=20 as=8p ad=8p ps=41u pd=41u
 xlgi_wsum lgi_sum 0 cparasitic c=30f
+xlgi_wraw lgi_raw 0 cparasitic c=30f
 
-* amplifier with the loop break at its output
-xlgi_amp lgi_raw lgi_sum lgi_vref lgi_ib lgi_vdd lgi_vddh 0 master_amp
-llgi_break lgi_raw lgi_node 1g
-clgi_inject lgi_drive lgi_node 1
-vlgi_drive lgi_drive 0 dc 0 ac 1
-xlgi_wraw lgi_node 0 cparasitic c=30f
+* break: voltage in series, current into the loaded side
+vlgi_z lgi_raw lgi_out dc 0 ac 1
+ilgi_z 0 lgi_raw dc 0 ac 0
 
-* ripple filter and slave gates
-xlgi_flt lgi_node lgi_vc 0 master_filter
-clgi_gates lgi_vc 0 2p
+* ripple filter and the slave's gates
+xlgi_flt lgi_raw lgi_vc 0 master_filter
+xlgi_gate0 lgi_vcm lgi_vcm lgi_vc 0 rmos_branch
+xlgi_gate1 lgi_vcm lgi_vcm lgi_vc 0 rmos_branch
+xlgi_gate2 lgi_vcm lgi_vcm lgi_vc 0 rmos_branch
+xlgi_gate3 lgi_vcm lgi_vcm lgi_vc 0 rmos_branch
+xlgi_gate4 lgi_vcm lgi_vcm lgi_vc 0 rmos_branch
+xlgi_gate5 lgi_vcm lgi_vcm lgi_vc 0 rmos_branch
+xlgi_gateq0 lgi_vcm lgi_vcm lgi_vc 0 rmos_q
+xlgi_gateq1 lgi_vcm lgi_vcm lgi_vc 0 rmos_q
+xlgi_cm1 lgi_vdd lgi_vcm 0 rppd w=1u l=100u b=0
+xlgi_cm2 lgi_vcm 0 0 rppd w=1u l=100u b=0
 
 .control
 set num_threads=1
 set wr_singlescale
+unset wr_vecnames
+save lgi_out lgi_raw lgi_sum lgi_vref vlgi_z#branch
 op
-ac dec 20 1 1g
-let loop = -v(lgi_raw)/v(lgi_node)
-let loop_re = real(loop)
-let loop_im = imag(loop)
-wrdata loop_integrator.txt loop_re loop_im
+print v(lgi_raw) v(lgi_sum) v(lgi_vref)
+
+* voltage injection
+ac dec 20 100 1g
+set injv = $curplot
+
+* current injection
+alter vlgi_z acmag = 0
+alter ilgi_z acmag = 1
+ac dec 20 100 1g
+
+* combine the two injections: T = (Tv Ti - 1) / (Tv + Ti + 2)
+let tv = -{$injv}.v(lgi_out) / {$injv}.v(lgi_raw)
+let ir = i(vlgi_z)
+let ti = ir / (1 - ir)
+let loop = (tv * ti - 1) / (tv + ti + 2)
+wrdata loop_integrator.txt loop
 .endc

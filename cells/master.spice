@@ -17,13 +17,27 @@ xrep4 sum mid2 vcraw vss rmos_branch
 * switched-capacitor resistor
 xsc sum va vref ph1 ph1b ph2 ph2b trim0 trim1 trim2 trim3 trim4 vdd vss master_sc
 
+* sampled reference
+* The bank sees vref only at the ends of the phases, where its sawtooth is lowest, while an
+* amplifier on vref itself would hold the summing node at its mean. That put the replica 6.5 %
+* low, so the amplifier's reference is vref sampled at the end of phase 1 and passed on in phase 2.
+xh1n vsample ph1 vref vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small for little charge injection
+xh1p vsample ph1b vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
+xch1 vsample vss cap_cmim w=36.5u l=36.5u ; 2 pF, settles within phase 1
+xh2n vheld ph2 vsample vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xh2p vheld ph2b vsample vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xch2 vss vheld vss vss sg13_lv_nmos w=40u l=10u m=2 as=8p ad=8p ps=41u pd=41u ; 9 pF, so the held level moves 0.2 of a step a clock
+xwsample vsample vss cparasitic c=10f
+xwheld vheld vss cparasitic c=10f
+
 * integrator
-xamp vcraw sum vref ib vdd vddh vss master_amp
+xamp vcraw sum vheld ib vdd vddh vss master_amp
 xcint sum vcraw cap_cmim w=81.6u l=81.6u ; 10 pF, loop time constant near 2 us at typical; bottom plate on the driven side
 * The SC charge packet lands on this capacitor first, so the summing node dips about
-* 60 mV instead of slewing the output stage, and is settled again by the end of phase 2.
-* Its oxide area gives 20 pF; the model's value for this MOS capacitor has not been checked.
-xcsum vddh sum vddh vddh sg13_hv_pmos w=40u l=10u m=13 as=8p ad=8p ps=41u pd=41u ; channel at vddh, gate on sum
+* 15 mV and the output stage never slews. It is referred to vss, because a capacitor to
+* vddh put the rail on the virtual ground. The lv NMOS is inverted at the summing node's
+* 0.4 to 0.45 V and gives 4.0 to 4.7 pF a device over the corners in an AC run.
+xcsum vss sum vss vss sg13_lv_nmos w=40u l=10u m=20 as=8p ad=8p ps=41u pd=41u ; gate on sum, channel at vss
 xwsum sum vss cparasitic c=30f
 xwraw vcraw vss cparasitic c=30f
 

@@ -11,7 +11,7 @@ xb3 pbias pbias vddh vddh sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8
 
 * input stage
 * The output ramps at I/C_int between charge packets, which needs an input error of
-* Cc*I/(C_int*gm1) and shifts the master by twice that, so gm1 gets most of the current.
+* Cc*I/(C_int*gm1) on the summing node, so gm1 gets most of the current.
 xtail tail pbias vddh vddh sg13_hv_pmos w=24u l=2u ng=2 as=4.08p ad=4.08p ps=26.72u pd=26.72u ; six units, 15 uA
 * The pair's bulk is its own source, so inputs near 0.4 V keep the drains in saturation.
 xin1 mir inn tail tail sg13_hv_pmos w=20u l=1u ng=2 as=3.4p ad=3.4p ps=23.4u pd=23.4u ; weak inversion for gm

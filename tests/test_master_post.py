@@ -1,0 +1,105 @@
+"""Master bench post-processing against known answers"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tuned_lowpass.measure import MeasureError
+
+SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "master_post.py"
+spec = importlib.util.spec_from_file_location("master_post", SCRIPT)
+master_post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(master_post)
+
+CX0 = 4.332e-12
+UNIT = 23.6e-15
+ACROSS = 0.3
+
+
+def synthetic(errors=(0.0, 0.0, 0.0), ripple=0.0, step=1e-9):
+    """A record whose replica sits ERRORS (fractions) off 1/(f C_X) at codes 0, 31 and 16."""
+    time = np.arange(0.0, master_post.END_S + step / 2, step)
+    record = {name: np.zeros_like(time) for name in master_post.COLUMNS}
+    record["time"] = time
+    record["vddh"][:] = 3.3
+    record["va"][:] = 0.45 + ACROSS
+    record["sum"][:] = 0.45
+    record["source_sat"][:] = 0.2
+    record["driver_sat"][:] = 0.1
+    record["base_current"][:] = -CX0 * master_post.RAMP_SLOPE
+    record["unit_current"][:] = -UNIT * master_post.RAMP_SLOPE
+
+    # replica current and vc at each code
+    level = np.full_like(time, 1.8)
+    for code, start, error, target in ((0, 0.0, errors[0], 1.8), (31, master_post.STEP_31_S, errors[1], 2.0),
+                                       (16, master_post.STEP_16_S, errors[2], 1.9)):
+        after = time >= start
+        resistance = (1.0 + error) / (master_post.CLOCK_HZ * (CX0 + code * UNIT))
+        record["chain1"][after] = -ACROSS / resistance / 2
+        record["chain2"][after] = -ACROSS / resistance / 2
+        previous = level[after][0] if start > 0 else target
+        level[after] = target + (previous - target) * np.exp(-(time[after] - start) / 2e-6)
+    saw = ripple * ((time * master_post.CLOCK_HZ) % 1.0 - 0.5)
+    record["vcraw"] = level + saw
+    record["vc"] = level
+    return record
+
+
+def test_known_record_gives_its_figures():
+    figures = master_post.figures(synthetic(errors=(0.004, -0.008, 0.002), ripple=0.05))
+    assert figures["tracking_pct"] == pytest.approx(0.8, abs=0.01)
+    assert figures["sawtooth_mv"] == pytest.approx(50.0, rel=0.1)
+    assert figures["tau_code31_us"] == pytest.approx(2.0, rel=0.05)
+    assert figures["overshoot_pct"] < 0.1
+    # 3.3 V less 2.0 V at code 31, half the sawtooth and 0.2 V of saturation
+    assert figures["vc_margin_v"] == pytest.approx(3.3 - 2.0 - 0.025 - 0.2, abs=0.01)
+
+
+def test_worst_tracking_is_found_in_either_order():
+    first = master_post.figures(synthetic(errors=(0.02, 0.001, 0.0)))
+    second = master_post.figures(synthetic(errors=(0.001, 0.0, -0.02)))
+    assert first["tracking_pct"] == pytest.approx(2.0, abs=0.02)
+    assert second["tracking_pct"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_sign_of_the_replica_current_does_not_matter():
+    record = synthetic(errors=(0.01, 0.01, 0.01))
+    record["chain1"] = -record["chain1"]
+    record["chain2"] = -record["chain2"]
+    assert master_post.figures(record)["tracking_pct"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_nan_in_the_table_fails(tmp_path):
+    record = synthetic()
+    table = np.column_stack([record[name] for name in master_post.COLUMNS])[::10]
+    table[500, 3] = np.nan
+    path = tmp_path / "master_vc.txt"
+    np.savetxt(path, table)
+    with pytest.raises(MeasureError):
+        master_post.load(path)
+
+
+def test_missing_or_short_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        master_post.load(tmp_path / "absent.txt")
+    path = tmp_path / "master_vc.txt"
+    path.write_text("0 1 2\n1 2 3\n")
+    with pytest.raises(MeasureError):
+        master_post.load(path)
+
+
+def test_truncated_record_fails():
+    record = synthetic()
+    short = {name: values[record["time"] < 60e-6] for name, values in record.items()}
+    with pytest.raises(MeasureError):
+        master_post.figures(short)
+
+
+def test_missing_replica_current_fails():
+    record = synthetic()
+    record["chain1"][:] = 0.0
+    record["chain2"][:] = 0.0
+    with pytest.raises(MeasureError):
+        master_post.figures(record)
