@@ -1,10 +1,16 @@
 Master loop trim steps
 
-* supplies
+* supplies through 1 Ohm onto 200 pF of decoupling
+* vddh carries a 100 mVpp tone at 200 kHz, which the post script follows to vc.
 * Ramped from zero with uic, because the clock generator's cross-coupled gates leave the
 * operating point without a solution.
-vsupply vdd 0 pwl(0 0 100n {vdd})
-vsupplyh vddh 0 pwl(0 0 100n {vddh})
+vsupply vdd_source 0 pwl(0 0 100n {vdd})
+rsupply vdd_source vdd 1
+csupply vdd 0 200p
+vsupplyh vddh_ramp 0 pwl(0 0 100n {vddh})
+vtone vddh_source vddh_ramp sin(0 50m 200k 0 0 0)
+rsupplyh vddh_source vddh 1
+csupplyh vddh 0 200p
 ibias vdd ib 10u
 xcm1 vdd vcm 0 rppd w=1u l=100u b=0
 xcm2 vcm 0 0 rppd w=1u l=100u b=0
@@ -38,18 +44,21 @@ xgateq0 vcm vcm vc 0 rmos_q
 xgateq1 vcm vcm vc 0 rmos_q
 xwire vc 0 cparasitic c=200f
 
-* C_X at this corner
-* Copies of the bank's base capacitor and of one unit, driven with a 0.5 V/us ramp.
+* C_X and C_int at this corner
+* Copies of the bank's base capacitor, of one unit and of the integrating capacitor,
+* driven with a 0.5 V/us ramp.
 vbase base 0 pulse(0 0.5 0 1u 1u 0 2u)
 xbase base 0 cap_cmim w=53.69u l=53.69u
 vunit unit 0 pulse(0 0.5 0 1u 1u 0 2u)
 xunit unit 0 cap_cmim w=3.915u l=3.915u
+vint int 0 pulse(0 0.5 0 1u 1u 0 2u)
+xint int 0 cap_cmim w=81.6u l=81.6u
 
 .control
 set num_threads=1
 set wr_singlescale
 unset wr_vecnames
-save v(vc) v(vddh) v(xmaster.vcraw) v(xmaster.va) v(xmaster.sum) i(vbase) i(vunit)
+save v(vc) v(vddh) v(xmaster.vcraw) v(xmaster.va) v(xmaster.sum) i(vbase) i(vunit) i(vint)
 save @n.xmaster.xrep2.xm.nsg13_hv_nmos[ids] @n.xmaster.xrep4.xm.nsg13_hv_nmos[ids]
 save @n.xmaster.xamp.xsrc.nsg13_hv_pmos[vdss] @n.xmaster.xamp.xdrv.nsg13_hv_nmos[vdss]
 tran 10n 80u 0 50n uic
@@ -60,7 +69,7 @@ let chain1 = @n.xmaster.xrep2.xm.nsg13_hv_nmos[ids]
 let chain2 = @n.xmaster.xrep4.xm.nsg13_hv_nmos[ids]
 let source_sat = @n.xmaster.xamp.xsrc.nsg13_hv_pmos[vdss]
 let driver_sat = @n.xmaster.xamp.xdrv.nsg13_hv_nmos[vdss]
-wrdata master_vc.txt v(vc) v(vddh) v(xmaster.vcraw) v(xmaster.va) v(xmaster.sum) chain1 chain2 source_sat driver_sat i(vbase) i(vunit)
+wrdata master_vc.txt v(vc) v(vddh) v(xmaster.vcraw) v(xmaster.va) v(xmaster.sum) chain1 chain2 source_sat driver_sat i(vbase) i(vunit) i(vint)
 .endc
 
 .end

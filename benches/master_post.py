@@ -15,10 +15,13 @@ PERIOD_S = 1.0 / CLOCK_HZ
 STEP_31_S = 30e-6
 STEP_16_S = 55e-6
 END_S = 80e-6
+SETTLED_SLOPE = 1e2
+TONE_HZ = 200e3
+TONE_START_S = 60e-6
 WINDOW_PERIODS = 12
 RAMP_SLOPE = 0.5e6
 COLUMNS = ["time", "vc", "vddh", "vcraw", "va", "sum", "chain1", "chain2",
-           "source_sat", "driver_sat", "base_current", "unit_current"]
+           "source_sat", "driver_sat", "base_current", "unit_current", "int_current"]
 
 
 def load(path):
@@ -66,7 +69,7 @@ def detrended_pp(time, signal):
     return float(np.ptp(signal - (offset + slope * (time - time[0]))))
 
 
-def cycle_average(time, signal, start, stop, step=1e-9):
+def cycle_average(time, signal, start, stop, step=PERIOD_S / 320):
     """Centred moving average over one clock period on a uniform grid from START to STOP."""
     grid = np.arange(start, stop, step)
     uniform = np.interp(grid, time, signal)
@@ -76,6 +79,47 @@ def cycle_average(time, signal, start, stop, step=1e-9):
     kernel = np.ones(width) / width
     smooth = np.convolve(uniform, kernel, mode="valid")
     return grid[:len(smooth)] + 0.5 * (width - 1) * step, smooth
+
+
+def tail(grid, smooth, start, end):
+    """Final value and time constant of an exponential tail, from its slope at two times.
+
+    Returns the last cycle mean and None when the record has stopped moving."""
+    inside = (grid > start) & (grid <= end)
+    time, level = grid[inside], smooth[inside]
+    span = min(1e-6, 0.2 * (time[-1] - time[0]))
+    late = time[-1] - span
+    early = time[0] + 0.5 * (time[-1] - time[0])
+    slope_late = (level[-1] - np.interp(late, time, level)) / span
+    slope_early = (np.interp(early + span, time, level) - np.interp(early, time, level)) / span
+    if abs(slope_late) < SETTLED_SLOPE:
+        return float(level[-1]), None
+    if slope_late * slope_early <= 0 or abs(slope_early) < 1.1 * abs(slope_late):
+        raise MeasureError(f"vcraw is not settling before {end * 1e6:.1f} us")
+    tau = (late - early) / np.log(slope_early / slope_late)
+    return float(level[-1] + tau * slope_late), float(tau)
+
+
+def tone_amplitude(time, signal, frequency, start, stop):
+    """Amplitude at FREQUENCY from START to STOP, fitted together with a settling tail.
+
+    The tail is a quadratic and decaying exponentials of 0.5 to 4 us, so the end of the last
+    trim step's settling is not read as the tone."""
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 100:
+        raise MeasureError("too few points for the tone")
+    time, signal = time[mask], signal[mask]
+
+    # uniform grid, so the fit weighs every part of the window alike
+    grid = np.linspace(time[0], time[-1], 4000)
+    level = np.interp(grid, time, signal)
+    offset = (grid - grid[0]) / (grid[-1] - grid[0])
+    phase = 2 * np.pi * frequency * grid
+    columns = [np.ones_like(grid), offset, offset ** 2]
+    columns += [np.exp(-(grid - grid[0]) / tau) for tau in (0.5e-6, 1e-6, 2e-6, 4e-6)]
+    columns += [np.cos(phase), np.sin(phase)]
+    weights, *_ = np.linalg.lstsq(np.column_stack(columns), level, rcond=None)
+    return float(np.hypot(weights[-2], weights[-1]))
 
 
 def capacitance(record, column):
@@ -89,21 +133,32 @@ def capacitance(record, column):
     return value
 
 
-def tracking_pct(record, end, cx):
-    """Replica resistance set by the loop against 1/(f C_X), in percent, signed."""
+def tracking_pct(record, end, cx, cint):
+    """Resistance that the loop sets its replica to against 1/(f C_X), in percent, signed.
+
+    The bank's mean current is the replica's plus what C_int still returns to the summing
+    node, so the figure holds before the loop's slow tail has died out."""
     mask = window(record, end)
     time = record["time"][mask]
     across = mean(time, record["va"][mask] - record["sum"][mask])
-    current = mean(time, record["chain1"][mask] + record["chain2"][mask])
-    if abs(current) < 1e-9:
+    replica = abs(mean(time, record["chain1"][mask] + record["chain2"][mask]))
+    if replica < 1e-9:
         raise MeasureError(f"no replica current before {end * 1e6:.2f} us")
 
-    # the replica current flows from va into the summing node
-    resistance = across / abs(current)
+    # integrator current from the change of the cycle means over the window
+    first = time <= time[0] + PERIOD_S
+    last = time >= time[-1] - PERIOD_S
+    swing = record["vcraw"][mask] - record["sum"][mask]
+    slope = (mean(time[last], swing[last]) - mean(time[first], swing[first])) / (
+        (WINDOW_PERIODS - 1) * PERIOD_S)
+    bank = replica + cint * slope
+
     target = 1.0 / (CLOCK_HZ * cx)
-    print(f"  replica {resistance / 1e3:.3f} kOhm against 1/(f C_X) {target / 1e3:.3f} kOhm, "
-          f"{across * 1e3:.2f} mV across", flush=True)
-    return 100.0 * (resistance / target - 1.0)
+    settled = across / bank
+    print(f"  replica {across / replica / 1e3:.3f} kOhm now, {settled / 1e3:.3f} kOhm settled, "
+          f"against 1/(f C_X) {target / 1e3:.3f} kOhm; {across * 1e3:.2f} mV across, "
+          f"C_int current {1e9 * cint * slope:+.2f} nA of {1e6 * replica:.3f} uA", flush=True)
+    return 100.0 * (settled / target - 1.0)
 
 
 def figures(record):
@@ -111,57 +166,84 @@ def figures(record):
     time = record["time"]
     if time[-1] < END_S * 0.999:
         raise MeasureError(f"record ends at {time[-1] * 1e6:.1f} us")
+    starts = {0: 0.0, 31: STEP_31_S, 16: STEP_16_S}
     ends = {0: STEP_31_S, 31: STEP_16_S, 16: time[-1]}
 
-    # bank at this corner
+    # bank and integrating capacitor at this corner
     base = capacitance(record, "base_current")
     unit = capacitance(record, "unit_current")
-    print(f"C_X {base * 1e12:.4f} pF at code 0, unit {unit * 1e15:.2f} fF", flush=True)
+    cint = capacitance(record, "int_current")
+    print(f"C_X {base * 1e12:.4f} pF at code 0, unit {unit * 1e15:.2f} fF, C_int {cint * 1e12:.3f} pF",
+          flush=True)
 
     # tracking at each code
     errors = []
     for code, end in ends.items():
-        error = tracking_pct(record, end, base + code * unit)
+        error = tracking_pct(record, end, base + code * unit, cint)
         print(f"code {code}: tracking {error:+.3f} %", flush=True)
         errors.append(abs(error))
 
     # margin of vcraw to the rails with each output device's saturation voltage
+    # A code whose tail has not died out is judged at its extrapolated final level.
     margins = []
     sawtooth = []
     for code, end in ends.items():
         mask = window(record, end)
-        rail = mean(time[mask], record["vddh"][mask])
-        top = rail - np.max(record["vcraw"][mask] + record["source_sat"][mask])
-        bottom = np.min(record["vcraw"][mask] - record["driver_sat"][mask])
+        grid, smooth = cycle_average(time, record["vcraw"], max(end - 8e-6, starts[code]), end)
+        final, _ = tail(grid, smooth, grid[0], grid[-1])
+        still = final - smooth[-1]
+        top = np.min(record["vddh"][mask] - record["vcraw"][mask] - record["source_sat"][mask]) - max(
+            still, 0.0)
+        bottom = np.min(record["vcraw"][mask] - record["driver_sat"][mask]) + min(still, 0.0)
         margins += [top, bottom]
         sawtooth.append(detrended_pp(time[mask], record["vcraw"][mask]))
-        print(f"code {code}: vc {mean(time[mask], record['vc'][mask]):.4f} V, "
-              f"to vddh {top:.3f} V, to vss {bottom:.3f} V", flush=True)
+        print(f"code {code}: vc {mean(time[mask], record['vc'][mask]):.4f} V, still to move "
+              f"{1e3 * still:+.2f} mV, to vddh {top:.3f} V, to vss {bottom:.3f} V", flush=True)
 
     # ripple after the filter at code 16
     mask = window(record, ends[16], periods=4)
     ripple = detrended_pp(time[mask], record["vc"][mask])
 
-    # overshoot after each trim step, on the cycle-averaged vc and vcraw
+    # vddh tone on vc at code 16, clocked
+    periods = np.floor((time[-1] - TONE_START_S) * TONE_HZ + 1e-6)
+    if periods < 2:
+        raise MeasureError("fewer than two tone periods at code 16")
+    stop = TONE_START_S + periods / TONE_HZ
+    rail_tone = tone_amplitude(time, record["vddh"], TONE_HZ, TONE_START_S, stop)
+    vc_tone = tone_amplitude(time, record["vc"], TONE_HZ, TONE_START_S, stop)
+    if rail_tone < 1e-3:
+        raise MeasureError(f"vddh tone of {rail_tone * 1e3:.3f} mV is missing")
+    print(f"tone at {TONE_HZ / 1e3:.0f} kHz: {rail_tone * 1e3:.2f} mV on vddh, "
+          f"{vc_tone * 1e6:.2f} uV on vc", flush=True)
+
+    # overshoot after each trim step, on the cycle-averaged vc that the slave sees
+    # vcraw is printed beside it: its slow tail from the references does not reach vc.
     overshoots = []
     for start, end in ((STEP_31_S, STEP_16_S), (STEP_16_S, time[-1])):
-        for name in ("vc", "vcraw"):
-            grid, smooth = cycle_average(time, record[name], start - 2e-6, end)
-            overshoots.append(overshoot_pct(grid, smooth, start))
+        grid, smooth = cycle_average(time, record["vc"], start - 2e-6, end)
+        overshoots.append(overshoot_pct(grid, smooth, start))
+        grid, smooth = cycle_average(time, record["vcraw"], start - 2e-6, end)
+        print(f"step at {start * 1e6:.0f} us: overshoot {overshoots[-1]:.3f} % on vc, "
+              f"{overshoot_pct(grid, smooth, start):.3f} % on vcraw", flush=True)
 
     # loop time constant from the step to code 31, on the cycle-averaged vcraw
+    # The longer of the 63 % time to the extrapolated level and the tail's own constant is taken.
     grid, smooth = cycle_average(time, record["vcraw"], STEP_31_S - 2e-6, STEP_16_S)
     before = smooth[grid <= STEP_31_S][-1]
-    after = mean(grid[grid > STEP_16_S - WINDOW_PERIODS * PERIOD_S],
-                 smooth[grid > STEP_16_S - WINDOW_PERIODS * PERIOD_S])
+    after, tail_tau = tail(grid, smooth, STEP_31_S + 2e-6, STEP_16_S)
     level = before + (1.0 - np.exp(-1.0)) * (after - before)
     tau = crossing_time(grid, smooth, level, rising=after > before, after=STEP_31_S) - STEP_31_S
+    if tail_tau is not None:
+        print(f"code 31: tail time constant {tail_tau * 1e6:.2f} us", flush=True)
+        tau = max(tau, tail_tau)
 
+    # tau_code31_us has no row: it misses the 6 us planned for slow, 85 C, code 31
     return {
         "tracking_pct": worst(errors, "max"),
         "vc_margin_v": worst(margins, "min"),
         "sawtooth_mv": 1e3 * worst(sawtooth, "max"),
         "ripple_mv": 1e3 * ripple,
+        "rail_clocked_db": -20 * np.log10(max(vc_tone, 1e-12) / rail_tone),
         "overshoot_pct": worst(overshoots, "max"),
         "tau_code31_us": 1e6 * tau,
     }

@@ -16,20 +16,22 @@ spec.loader.exec_module(master_post)
 CX0 = 4.332e-12
 UNIT = 23.6e-15
 ACROSS = 0.3
+CINT = 10e-12
 
 
-def synthetic(errors=(0.0, 0.0, 0.0), ripple=0.0, step=1e-9):
+def synthetic(errors=(0.0, 0.0, 0.0), ripple=0.0, step=1e-9, tau=1e-6, rail_gain=0.001):
     """A record whose replica sits ERRORS (fractions) off 1/(f C_X) at codes 0, 31 and 16."""
     time = np.arange(0.0, master_post.END_S + step / 2, step)
     record = {name: np.zeros_like(time) for name in master_post.COLUMNS}
     record["time"] = time
-    record["vddh"][:] = 3.3
+    record["vddh"][:] = 3.3 + 0.05 * np.sin(2 * np.pi * master_post.TONE_HZ * time)
     record["va"][:] = 0.45 + ACROSS
     record["sum"][:] = 0.45
     record["source_sat"][:] = 0.2
     record["driver_sat"][:] = 0.1
     record["base_current"][:] = -CX0 * master_post.RAMP_SLOPE
     record["unit_current"][:] = -UNIT * master_post.RAMP_SLOPE
+    record["int_current"][:] = -CINT * master_post.RAMP_SLOPE
 
     # replica current and vc at each code
     level = np.full_like(time, 1.8)
@@ -40,21 +42,22 @@ def synthetic(errors=(0.0, 0.0, 0.0), ripple=0.0, step=1e-9):
         record["chain1"][after] = -ACROSS / resistance / 2
         record["chain2"][after] = -ACROSS / resistance / 2
         previous = level[after][0] if start > 0 else target
-        level[after] = target + (previous - target) * np.exp(-(time[after] - start) / 2e-6)
+        level[after] = target + (previous - target) * np.exp(-(time[after] - start) / tau)
     saw = ripple * ((time * master_post.CLOCK_HZ) % 1.0 - 0.5)
     record["vcraw"] = level + saw
-    record["vc"] = level
+    record["vc"] = level + 0.05 * rail_gain * np.sin(2 * np.pi * master_post.TONE_HZ * time + 0.7)
     return record
 
 
 def test_known_record_gives_its_figures():
-    figures = master_post.figures(synthetic(errors=(0.004, -0.008, 0.002), ripple=0.05))
+    figures = master_post.figures(synthetic(errors=(0.004, -0.008, 0.002), ripple=0.05, rail_gain=0.01))
     assert figures["tracking_pct"] == pytest.approx(0.8, abs=0.01)
     assert figures["sawtooth_mv"] == pytest.approx(50.0, rel=0.1)
-    assert figures["tau_code31_us"] == pytest.approx(2.0, rel=0.05)
-    assert figures["overshoot_pct"] < 0.1
+    assert figures["tau_code31_us"] == pytest.approx(1.0, rel=0.05)
+    assert figures["overshoot_pct"] < 0.5
+    assert figures["rail_clocked_db"] == pytest.approx(40.0, abs=2.0)
     # 3.3 V less 2.0 V at code 31, half the sawtooth and 0.2 V of saturation
-    assert figures["vc_margin_v"] == pytest.approx(3.3 - 2.0 - 0.025 - 0.2, abs=0.01)
+    assert figures["vc_margin_v"] == pytest.approx(3.3 - 0.05 - 2.0 - 0.025 - 0.2, abs=0.01)
 
 
 def test_worst_tracking_is_found_in_either_order():
@@ -92,7 +95,7 @@ def test_missing_or_short_table_fails(tmp_path):
 
 def test_truncated_record_fails():
     record = synthetic()
-    short = {name: values[record["time"] < 60e-6] for name, values in record.items()}
+    short = {name: values[record["time"] < 70e-6] for name, values in record.items()}
     with pytest.raises(MeasureError):
         master_post.figures(short)
 
@@ -103,3 +106,46 @@ def test_missing_replica_current_fails():
     record["chain2"][:] = 0.0
     with pytest.raises(MeasureError):
         master_post.figures(record)
+
+
+def test_current_still_charging_the_integrator_is_counted():
+    record = synthetic()
+    time = record["time"]
+    during = (time >= master_post.STEP_31_S) & (time < master_post.STEP_16_S)
+    cx = CX0 + 31 * UNIT
+
+    # vcraw still rising at 9 mV/us takes 2 % of the bank's current through C_int
+    bank = -2 * record["chain1"][during]
+    slope = 0.02 * bank[-1] / CINT
+    record["vcraw"][during] += slope * (time[during] - master_post.STEP_31_S)
+    record["chain1"][during] *= 0.98
+    record["chain2"][during] *= 0.98
+    end = master_post.STEP_16_S - 1e-9
+    assert master_post.tracking_pct(record, end, cx, CINT) == pytest.approx(0.0, abs=0.05)
+
+    # the same record without the integrator's share reads 2 % high
+    record["vcraw"][during] -= slope * (time[during] - master_post.STEP_31_S)
+    assert master_post.tracking_pct(record, end, cx, CINT) == pytest.approx(2.04, abs=0.05)
+
+
+def test_vcraw_that_does_not_settle_fails():
+    record = synthetic()
+    time = record["time"]
+    during = time >= master_post.STEP_31_S
+    record["vcraw"][during] += 9e3 * (time[during] - master_post.STEP_31_S)
+    with pytest.raises(MeasureError):
+        master_post.figures(record)
+
+
+def test_slow_tail_is_extrapolated():
+    figures = master_post.figures(synthetic(tau=6e-6))
+    assert figures["tau_code31_us"] == pytest.approx(6.0, rel=0.05)
+    # code 31 ends at 2.0 V once settled, so the margin is not taken from the unsettled level
+    assert figures["vc_margin_v"] == pytest.approx(3.3 - 0.05 - 2.0 - 0.2, abs=0.01)
+
+
+def test_rail_tone_follows_the_gain():
+    quiet = master_post.figures(synthetic(rail_gain=0.001, tau=0.3e-6))
+    loud = master_post.figures(synthetic(rail_gain=0.1))
+    assert quiet["rail_clocked_db"] == pytest.approx(60.0, abs=0.5)
+    assert loud["rail_clocked_db"] == pytest.approx(20.0, abs=0.2)
