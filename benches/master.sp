@@ -1,14 +1,15 @@
 Master loop trim steps
 
 * supplies through 1 Ohm onto 200 pF of decoupling
-* vddh carries a 100 mVpp tone at 200 kHz, which the post script follows to vc.
 * Ramped from zero with uic, because the clock generator's cross-coupled gates leave the
-* operating point without a solution.
+* operating point without a solution. From 55 us vddh carries a 100 mVpp tone at 200 kHz,
+* which the post script follows to vc. It starts after codes 0 and 31, so their margins
+* see the corner's own rail.
 vsupply vdd_source 0 pwl(0 0 100n {vdd})
 rsupply vdd_source vdd 1
 csupply vdd 0 200p
 vsupplyh vddh_ramp 0 pwl(0 0 100n {vddh})
-vtone vddh_source vddh_ramp sin(0 50m 200k 0 0 0)
+vtone vddh_source vddh_ramp sin(0 50m 200k 55u 0 0)
 rsupplyh vddh_source vddh 1
 csupplyh vddh 0 200p
 ibias vdd ib 10u

@@ -1,8 +1,8 @@
 Master rail rejection, vddh to vc
 * Averaged master as in benches/loop_gain_integrator.sp, with no break and with an AC tone on
 * vddh through 1 Ohm. It covers 1 kHz to 1 MHz at ten points a decade. A transient on the
-* clocked master cannot reach 1 kHz within the bench's CPU time, so the clocked bench checks
-* only that the averaged levels agree.
+* clocked master cannot reach 1 kHz within its CPU time, so the master bench checks the
+* clocked circuit at 200 kHz only, near the loop's own bandwidth.
 
 * supplies and bias
 vrr_vdd rr_vdd 0 {vdd}
