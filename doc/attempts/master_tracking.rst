@@ -1,0 +1,72 @@
+Master tracking
+===============
+
+The project row holds the resistance that the master loop sets its replica to within 1 % of
+1/(f C_X) at codes 0, 16 and 31, at every corner and at -40 and 85 C. The master bench takes the
+replica's mean voltage and current over the last 12 clocks of each code, adds the current that
+still charges C_int, and compares the result with C_X measured on copies of the bank's capacitors
+at the same corner.
+
+Attempt 1
+---------
+
+Run: ``signoff sim signoff/tuned_lowpass.toml master`` at tt, 25 C, on the first cut (summing
+amplifier referred to vref itself, 23 pF of hv PMOS from the summing node to vddh), schematic.
+
+Result: -6.42, -6.45 and -6.52 % at codes 0, 31 and 16.
+
+Cause: the bank sees vref only at the ends of the phases, where its 13 mVpp sawtooth is lowest,
+and the summing node only at the end of phase 2, 11 mV above its mean, while the amplifier holds
+the node's mean at the mean of vref. A waveform run at code 16 put the bank's sampled difference
+at 332.9 mV against 311.7 mV across the replica.
+
+Next: refer the amplifier to vref sampled at the end of phase 1, and move the summing-node
+capacitor to vss as 20 lv NMOS devices, so the charge packet no longer slews the output stage.
+
+Attempt 2
+---------
+
+Run: the master bench with the sampled reference, at tt, 25 C and -40 C and 85 C, slow, -40 C
+and 85 C, and fast, -40 C and 85 C, schematic.
+
+Result: within 1 % at five points (worst 0.75 % at fast, -40 C) and missed at two. This is
+the cut in use. At codes 0, 31 and 16:
+
+=================  =========================
+Point              Tracking (%)
+=================  =========================
+tt, 25 C           -0.24, -0.05, -0.10
+tt, -40 C          -0.24, -0.06, -0.10
+tt, 85 C           -0.29, -0.08, -0.17
+slow, -40 C        +0.59, +2.79, +1.65
+slow, 85 C         +0.09, +0.65, +0.32
+fast, -40 C        -0.75, -0.65, -0.66
+fast, 85 C         -1.55, -1.38, -1.49
+=================  =========================
+
+Cause at slow, -40 C: both halves of the transmission gates that pass va are near threshold. A
+waveform run at code 31 left bit 4's plate 3.3 mV short of the left plate at the end of phase 1
+and 1.5 mV at the end of phase 2, so the trim bits carried too little charge, more so at higher
+codes. The fast, 85 C error is the same at every code and was not traced.
+
+Next: widen the left plate's switches to 12 um and bit 4's and bit 3's to eight and four times
+bit 0's.
+
+Attempt 3
+---------
+
+Run: the master bench with the wider switches at slow, -40 C and 85 C, tt, 25 C, and fast, -40 C
+and 85 C, schematic.
+
+Result: -0.77, -0.37 and -0.58 % at slow, -40 C, but -1.74 % at fast, 85 C (every code within
+0.2 % of that), -0.57 % at tt, 25 C and 0.97 % at fast, -40 C, so the wider gates moved every
+point by about -0.3 %. At slow, 85 C, code 31 the replica then needed 34 mV more of vc, and the
+locked vc_margin row fell to 0.280 V against 0.3 V. The wider switches were taken out again.
+
+Cause: the shift that follows the gates' width points to charge injection or clock feedthrough
+of the left plate's switches, which open on the same edge as the right plate's. The fast, 85 C
+error was not traced further.
+
+Next: open the right plate's switches before the left plate's (bottom-plate sampling with an
+advanced phase from clock_gen), widen only the trim bits' gates, and give vc_margin room at
+slow, 85 C with a lower saturation voltage in the integrator's output PMOS.
