@@ -37,8 +37,8 @@ xc1_1 right bit1 cap_cmim w=3.915u l=3.915u
 
 * trim bit 2
 xinv2 trimb2 trim2 vdd vss sg13g2_inv_1 ; kit cell for the complement
-xt2n bit2 trim2 left vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice bit 0's for 4 units
-xt2p bit2 trimb2 left vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos
+xt2n bit2 trim2 left vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; selected bit follows the left plate
+xt2p bit2 trimb2 left vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
 xr2n bit2 trimb2 vref vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; idle bit held at vref moves no charge
 xr2p bit2 trim2 vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
 * 4 units of 23.6 fF, one LSB (0.5 % of C_X at code 16) each
@@ -49,8 +49,8 @@ xc2_3 right bit2 cap_cmim w=3.915u l=3.915u
 
 * trim bit 3
 xinv3 trimb3 trim3 vdd vss sg13g2_inv_1 ; kit cell for the complement
-xt3n bit3 trim3 left vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; four times bit 0's for 8 units
-xt3p bit3 trimb3 left vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the nmos
+xt3n bit3 trim3 left vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; selected bit follows the left plate
+xt3p bit3 trimb3 left vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
 xr3n bit3 trimb3 vref vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; idle bit held at vref moves no charge
 xr3p bit3 trim3 vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
 * 8 units of 23.6 fF, one LSB (0.5 % of C_X at code 16) each
@@ -65,10 +65,8 @@ xc3_7 right bit3 cap_cmim w=3.915u l=3.915u
 
 * trim bit 4
 xinv4 trimb4 trim4 vdd vss sg13g2_inv_1 ; kit cell for the complement
-* At slow, -40 C both halves of these gates are near threshold, so each is sized with its bit:
-* at bit 0's size bit 4 stayed 3 mV short of the left plate at the end of phase 1.
-xt4n bit4 trim4 left vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; eight times bit 0's for 16 units
-xt4p bit4 trimb4 left vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u ; twice the nmos
+xt4n bit4 trim4 left vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; selected bit follows the left plate
+xt4p bit4 trimb4 left vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
 xr4n bit4 trimb4 vref vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; idle bit held at vref moves no charge
 xr4p bit4 trim4 vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
 * 16 units of 23.6 fF, one LSB (0.5 % of C_X at code 16) each
