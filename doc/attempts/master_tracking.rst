@@ -70,3 +70,17 @@ error was not traced further.
 Next: open the right plate's switches before the left plate's (bottom-plate sampling with an
 advanced phase from clock_gen), widen only the trim bits' gates, and give vc_margin room at
 slow, 85 C with a lower saturation voltage in the integrator's output PMOS.
+
+Attempt 4
+---------
+
+Run: the master bench at slow, -40 C with only the trim bits' select gates widened (bit 4 eight
+times, bit 3 four times and bit 2 twice bit 0's), schematic.
+
+Result: +0.62, +2.12 and +1.24 % at codes 0, 31 and 16, against +0.59, +2.79 and +1.65 % in
+attempt 2. The change was taken out again, because the other points were not run with it.
+
+Cause: most of the error that grows with the code comes from the left plate itself, whose
+settling time grows with C_X, and only a third from the bits' gates.
+
+Next: as in attempt 3, bottom-plate sampling first, then wider left-plate gates.
