@@ -30,6 +30,22 @@ Common-mode tail headroom at slow
    The common-mode amplifier's tail had 25 mV beyond Vdsat at 1.08 V. Its input pair was widened
    from 4 um to 12 um.
 
+Tone compression of the triode branches
+   With the poly carrying half of each branch, the device's square-law term returned as a cubic
+   through the series poly and compressed the calibration tone by 0.99 % at fast, -40 C, code 0.
+   The poly was cut to 3 squares (a share near 0.01), which brings every point under 0.3 %.
+
+Operating point short of settling behind the ripple filter
+   With master_filter on vc, Newton failed and the transient operating point stopped at 10 us
+   with vc about 3 % short, so AC runs disagreed with a settled transient by 1.3 to 12 %. The
+   core benches now run a 40 us transient operating point and fail unless vc is within 1 mV of
+   its level.
+
+Second common-mode loop through the ADC load
+   An ADC load returned to vcm through the bias divider's impedance closed a second common-mode
+   loop and cut its phase margin to 32 degrees at tt. The load now returns to the ADC's own
+   reference.
+
 Noise sweep short of the band edge
    The first noise sweep ended just below 200 kHz, so the integration failed its band check. The
    sweep now runs from 0.8 to 250 kHz.
@@ -44,6 +60,20 @@ Reference ripple
 Summing-node slewing
    Each charge packet dropped the summing node by 0.25 V, and it overshot by 70 mV at the end of
    phase 2. A 20 pF capacitor was added on the summing node and the Miller capacitor cut to 1 pF.
+   That capacitor went to vddh at first, which put rail disturbances on the virtual ground with
+   a gain near 1 from vddh to vc between 40 and 100 kHz. It now goes to vss.
+
+Master replica set 6.5 % low
+   The amplifier held the summing node's mean at the mean of vref, while the bank sampled vref
+   at its sawtooth minimum and the summing node 11 mV above its mean at the end of phase 2, so
+   the bank worked on 332.9 mV where the replica saw 311.7 mV. The amplifier now takes vref
+   sampled at the end of phase 1, and the replica tracks within 0.3 % at tt.
+
+Trim bits short of charge at slow, -40 C
+   The transmission gates that pass va are near threshold at slow, -40 C, so the left plate and
+   bit 4 stayed millivolts short and the replica was set up to 2.8 % high at code 31. Wider gates
+   fix it but move every other point by about -0.3 % and take 40 mV of vc margin at slow, 85 C,
+   so the fix is open.
 
 Integrator phase margin
    The integrator amplifier had 52 to 57 degrees. Its zero resistor was raised from 2.8 to
