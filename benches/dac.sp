@@ -78,7 +78,7 @@ foreach dev $ndevs
   save @n.xdac.{$dev}.nsg13_lv_nmos[vds] @n.xdac.{$dev}.nsg13_lv_nmos[vdss]
 end
 save @n.xmux.xmdp.nsg13_hv_nmos[gds] @n.xmux.xmdn.nsg13_hv_nmos[gds]
-tran 5n 20u 0 10n
+tran 2n 20u 0 4n
 
 * common mode against vcm over two periods
 let cm = (v(dacp) + v(dacn)) / 2 - v(vcm)
