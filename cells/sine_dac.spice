@@ -9,10 +9,10 @@ xinven enb en vdd vss sg13g2_inv_1
 * Every device that mirrors nbias or vbp has 2.18 um fingers. In weak inversion the current
 * per width follows the finger width, by 40 % between 2 and 8 um fingers in the NMOS, so the
 * cells take their weights from whole fingers of one width.
-* The reference is a cascoded diode with a 22 kOhm shift, so the pin itself is the NMOS
+* The reference is a cascoded diode with a 23.4 kOhm shift, so the pin itself is the NMOS
 * cascode bias and every mirror copy sees the Vds of the cells. A plain diode left the
 * PMOS copy 34 % high from DIBL at its 0.6 V drain.
-xrbn ib nbias vss rppd w=1u l=85u b=0
+xrbn ib nbias vss rppd w=1u l=90u b=0
 * cascode of the reference, as in the cells
 xmbnc nbias ib nz vss sg13_lv_nmos w=32.7u l=0.5u ng=15 as=6.453p ad=6.453p ps=40.80u pd=40.80u
 * reference for 10 uA, 0.31 uA/square as in the sink cells
@@ -23,8 +23,8 @@ xmoff ib enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * 10 uA copy for the PMOS reference
 xmbn1 n1z nbias vss vss sg13_lv_nmos w=32.7u l=1u ng=15 as=6.453p ad=6.453p ps=40.80u pd=40.80u
 xmbn1c vbcp ib n1z vss sg13_lv_nmos w=32.7u l=0.5u ng=15 as=6.453p ad=6.453p ps=40.80u pd=40.80u
-* 22 kOhm drops 0.22 V, the Vds left to each PMOS source
-xrbp vbp vbcp vss rppd w=1u l=85u b=0
+* 23.4 kOhm drops 0.23 V, the Vds left to each PMOS source
+xrbp vbp vbcp vss rppd w=1u l=90u b=0
 * cascoded PMOS reference, 0.31 uA/square as in the source cells
 xmbpc vbp vbcp py vdd sg13_lv_pmos w=32.7u l=0.3u ng=15 as=6.453p ad=6.453p ps=40.80u pd=40.80u
 xmbp py vbp vdd vdd sg13_lv_pmos w=32.7u l=0.5u ng=15 as=6.453p ad=6.453p ps=40.80u pd=40.80u
@@ -133,7 +133,7 @@ xmct ctail nbias vss vss sg13_lv_nmos w=1.28u l=1u ng=1 as=0.4352p ad=0.4352p ps
 * long input pair, Vgs near 0.3 V leaves the tail room at vdd/2
 xmc1 cd1 cms ctail vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmc2 vgt vcm ctail vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* mirror load, 1/15 of the trim sources' W/L
+* mirror load, 1/30 of the trim sources' W/L
 xmcl1 cd1 cd1 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmcl2 vgt cd1 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * dominant pole of the loop
@@ -142,44 +142,45 @@ xccm vgt vss cap_cmim w=25.8u l=25.8u
 xmgoff vgt en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * common-mode trim
-* 3 uA each at balance, so the loop can cancel 5 % of source-sink mismatch either way
-xmtp dacp vgt vdd vdd sg13_lv_pmos w=15u l=2u ng=2 as=5.1p ad=2.85p ps=15.68u pd=0.76u
-xmtn dacn vgt vdd vdd sg13_lv_pmos w=15u l=2u ng=2 as=5.1p ad=2.85p ps=15.68u pd=0.76u
-* fixed 3 uA sinks against the trim sources, cascoded like the cells
-xmtsp tzp nbias vss vss sg13_lv_nmos w=8.72u l=1u ng=4 as=2.420p ad=1.613p ps=15.30u pd=10.20u
-xmtcp dacp ib tzp vss sg13_lv_nmos w=8.72u l=0.5u ng=4 as=2.420p ad=1.613p ps=15.30u pd=10.20u
-xmtsn tzn nbias vss vss sg13_lv_nmos w=8.72u l=1u ng=4 as=2.420p ad=1.613p ps=15.30u pd=10.20u
-xmtcn dacn ib tzn vss sg13_lv_nmos w=8.72u l=0.5u ng=4 as=2.420p ad=1.613p ps=15.30u pd=10.20u
+* 6 uA each at balance, so the loop can cancel the fast path's offset and 10 % of source-sink mismatch
+xmtp dacp vgt vdd vdd sg13_lv_pmos w=30u l=2u ng=4 as=8.2p ad=5.7p ps=17.7u pd=1.52u
+xmtn dacn vgt vdd vdd sg13_lv_pmos w=30u l=2u ng=4 as=8.2p ad=5.7p ps=17.7u pd=1.52u
+* fixed 6 uA sinks against the trim sources, cascoded like the cells
+xmtsp tzp nbias vss vss sg13_lv_nmos w=17.44u l=1u ng=8 as=4.033p ad=3.227p ps=25.50u pd=20.40u
+xmtcp dacp ib tzp vss sg13_lv_nmos w=17.44u l=0.5u ng=8 as=4.033p ad=3.227p ps=25.50u pd=20.40u
+xmtsn tzn nbias vss vss sg13_lv_nmos w=17.44u l=1u ng=8 as=4.033p ad=3.227p ps=25.50u pd=20.40u
+xmtcn dacn ib tzn vss sg13_lv_nmos w=17.44u l=0.5u ng=8 as=4.033p ad=3.227p ps=25.50u pd=20.40u
 
 * fast common-mode path
 * The slave's triode inputs draw a common-mode current at twice the tone, and the switching
 * cells inject charge at every step. The slow loop above cannot hold the outputs against either,
-* so a proportional loop of about 1 mS with 2 pF per output holds the common mode up to 15 MHz.
+* so a proportional loop of about 2 mS with 4 pF per output holds the common mode up to 15 MHz.
 * The slow loop still sets the DC level against vcm.
 * feed-forward across the sense resistors, so the sense node is not a pole
 xcfp dacp cms cap_cmim w=8.2u l=8.2u
 xcfn dacn cms cap_cmim w=8.2u l=8.2u
-* 10 uA tail, as the reference
-xmft ftail nbias vss vss sg13_lv_nmos w=32.7u l=1u ng=15 as=6.453p ad=6.453p ps=40.80u pd=40.80u
-* wide pair in weak inversion for gm near 150 uS at 5 uA
-xmf1 fd1 cms ftail vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=21.44u pd=1.52u
-xmf2 fd2 vcm ftail vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=21.44u pd=1.52u
-* diode loads, the vcm side mirrored 1:3.1 into each output
-* 19 uA against the 20 uA sinks leaves the slow loop's trim sources near 4 uA, inside their range.
-xmfl1 fd1 fd1 vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmfl2 fd2 fd2 vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmfsp dacp fd2 vdd vdd sg13_lv_pmos w=31u l=1u ng=4 as=8.22p ad=5.89p ps=16.94u pd=1.52u
-xmfsn dacn fd2 vdd vdd sg13_lv_pmos w=31u l=1u ng=4 as=8.22p ad=5.89p ps=16.94u pd=1.52u
-* fixed 20 uA sinks against the fast sources, cascoded like the cells
-xmfzp fzp nbias vss vss sg13_lv_nmos w=65.4u l=1u ng=30 as=12.906p ad=12.099p ps=81.60u pd=76.50u
-xmfcp dacp ib fzp vss sg13_lv_nmos w=65.4u l=0.5u ng=30 as=12.906p ad=12.099p ps=81.60u pd=76.50u
-xmfzn fzn nbias vss vss sg13_lv_nmos w=65.4u l=1u ng=30 as=12.906p ad=12.099p ps=81.60u pd=76.50u
-xmfcn dacn ib fzn vss sg13_lv_nmos w=65.4u l=0.5u ng=30 as=12.906p ad=12.099p ps=81.60u pd=76.50u
+* 20 uA tail, twice the reference
+xmft ftail nbias vss vss sg13_lv_nmos w=65.4u l=1u ng=30 as=12.906p ad=12.099p ps=81.60u pd=76.50u
+* wide pair in weak inversion for gm near 300 uS at 10 uA
+xmf1 fd1 cms ftail vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.5p ad=14.8p ps=46.96u pd=37.56u
+xmf2 fd2 vcm ftail vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.5p ad=14.8p ps=46.96u pd=37.56u
+* diode loads, the vcm side mirrored 1:3.25 into each output
+* The uncascoded tail gives 19 to 28 uA over the corners against the cascoded 40 uA sinks, and the
+* slow loop's trim sources take up the difference.
+xmfl1 fd1 fd1 vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmfl2 fd2 fd2 vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xmfsp dacp fd2 vdd vdd sg13_lv_pmos w=65u l=1u ng=8 as=15.0p ad=12.0p ps=38.2u pd=30.5u
+xmfsn dacn fd2 vdd vdd sg13_lv_pmos w=65u l=1u ng=8 as=15.0p ad=12.0p ps=38.2u pd=30.5u
+* fixed 40 uA sinks against the fast sources, cascoded like the cells
+xmfzp fzp nbias vss vss sg13_lv_nmos w=130.8u l=1u ng=60 as=24.81p ad=24.40p ps=156.52u pd=153.92u
+xmfcp dacp ib fzp vss sg13_lv_nmos w=130.8u l=0.5u ng=60 as=24.81p ad=24.40p ps=156.52u pd=153.92u
+xmfzn fzn nbias vss vss sg13_lv_nmos w=130.8u l=1u ng=60 as=24.81p ad=24.40p ps=156.52u pd=153.92u
+xmfcn dacn ib fzn vss sg13_lv_nmos w=130.8u l=0.5u ng=60 as=24.81p ad=24.40p ps=156.52u pd=153.92u
 * holds the fast sources off when en is low
 xmfoff fd2 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* output capacitors, the dominant pole of the fast path; the tone settles in 6 ns through the string
-xcop dacp vss cap_cmim w=36.5u l=36.5u
-xcon dacn vss cap_cmim w=36.5u l=36.5u
+* output capacitors, the dominant pole of the fast path; the tone settles in 12 ns through the string
+xcop dacp vss cap_cmim w=51.6u l=51.6u
+xcon dacn vss cap_cmim w=51.6u l=51.6u
 
 * wire loads
 xcp dacp vss cparasitic c=20f
