@@ -21,7 +21,7 @@ xmfn vdd vin vmax vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 xmfp vss vin vmin vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * hold capacitors
-* 2 pF so that the 0.5 nA bleed droops 0.16 mV over a 625 ns latch
+* 2 pF so that the 0.1 nA bleed droops 0.25 mV over a tone period
 xchn vmax vss cap_cmim w=36.5u l=36.5u
 xchp vmin vss cap_cmim w=36.5u l=36.5u
 
@@ -39,15 +39,17 @@ xmoff ib enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * bleed currents
 * 1:100 to 100 nA
 xmb1 pbias ib vss vss sg13_lv_nmos w=0.2u l=2u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-* 100 nA diode for the PMOS bleeds
-xmbp0 pbias pbias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 100 nA diode for the PMOS bleeds, three 1 um fingers
+xmbp0 pbias pbias vdd vdd sg13_lv_pmos w=3u l=1u ng=3 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 * holds the PMOS bleeds off when en is low
 xmpoff pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 1:200 to 0.5 nA into vmin
+* 1:600 by geometry, about 0.1 nA into vmin
 xmbp1 vmin pbias vdd vdd sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* copy of the 100 nA for the NMOS bleed
-xmbp2 nbias pbias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbn0 nbias nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 1:200 to 0.5 nA out of vmax
+* copy of the vmin bleed, mirrored 1:1 by identical devices into the vmax bleed
+* A 1:200 NMOS mirror from a 1 um diode gave 5.5 nA instead of 0.5 nA, because the narrow
+* 0.15 um device carries far more current per width; the hold node then drooped nearly 1 mV a clock.
+xmbp2 nbias pbias vdd vdd sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmbn0 nbias nbias vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* same current out of vmax
 xmbn1 vmax nbias vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends peak_detector
