@@ -9,10 +9,15 @@ xben cal_en en_src vdd 0 sg13g2_buf_1
 xbias iref cal_en vcm ib_op1 ib_op2 ib_master ib_dac ib_pk1 ib_pk2 ib_cmp vdd 0 bias
 
 * control voltage through the ripple filter
-* The clocked master is not run here. Its settled vc at the calibrated code is about 1.9 V at
-* typical, 2.2 V at slow and 1.7 V at fast, and the corner is told apart by its tuning rail.
-* The control loop below steps vc to move the slave's corner either side of 200 kHz.
-.param vc_cal = {vddh < 3.15 ? 2.2 : (vddh < 3.45 ? 1.9 : 1.7)}
+* The clocked master is not run here. vc is set near where the output's peak-to-peak meets the
+* tap's in this bench: 1.9 V at typical, 2.0 V at slow (0.875 of the tap at 1.86 V, 1.096 at
+* 2.12 V) and 1.83 V at fast (0.978 of the tap). The corner is told apart by its tuning rail, and
+* the control loop below steps vc to move the slave's corner either side of 200 kHz.
+.param vc_cal = {vddh < 3.15 ? 2.0 : (vddh < 3.45 ? 1.9 : 1.83)}
+
+* Go straight to gmin stepping: at slow with vc near 1.9 V the plain first iteration and the
+* transient operating point fail, while gmin stepping followed by a transient start converges.
+.option noopiter
 vvc vc_src 0 {vc_cal}
 xvcf vc_src vc 0 master_filter
 
@@ -95,13 +100,22 @@ let stores = vector(3)
 let taps = vector(3)
 let ratios = vector(3)
 
-* nominal vc, then 80 mV each side, each with the windows a quarter period later
+* nominal vc, then a step each side, each with the windows a quarter period later
+* The step moves the corner by about 8 %: 150 mV at slow, 80 mV at typical, 40 mV at fast.
+let rail = @vddh[dc]
+let vc_step = 0.08
+if rail < 3.15
+  let vc_step = 0.15
+end
+if rail > 3.45
+  let vc_step = 0.04
+end
 let index = 0
-foreach step 0 -0.08 0.08
+foreach sign 0 -1 1
   let shift_clocks = index * 4
   alterparam shift = $&shift_clocks
   reset
-  let vc_trial = vc_nominal + $step
+  let vc_trial = vc_nominal + $sign * vc_step
   alter vvc dc = $&vc_trial
   tran 10n 46.3u 0 20n
 
@@ -123,7 +137,7 @@ foreach step 0 -0.08 0.08
   let read = (max_out_v - max_tap_v) - (min_out_v - min_tap_v)
   let true = out_pp - tap_pp
   let ratio = out_pp / tap_pp
-  echo "vc step $step V: read $&read V, true $&true V, stored $&stored V, out over tap $&ratio"
+  echo "vc step $sign: read $&read V, true $&true V, stored $&stored V, out over tap $&ratio"
   let stores[index] = stored
   let reads[index] = read
   let trues[index] = true
