@@ -10,14 +10,10 @@ xbias iref cal_en vcm ib_op1 ib_op2 ib_master ib_dac ib_pk1 ib_pk2 ib_cmp vdd 0 
 
 * control voltage through the ripple filter
 * The clocked master is not run here. vc is set near where the output's peak-to-peak meets the
-* tap's in this bench: 1.9 V at typical, 2.0 V at slow (0.875 of the tap at 1.86 V, 1.096 at
-* 2.12 V) and 1.83 V at fast (0.978 of the tap). The corner is told apart by its tuning rail, and
-* the control loop below steps vc to move the slave's corner either side of 200 kHz.
-.param vc_cal = {vddh < 3.15 ? 2.0 : (vddh < 3.45 ? 1.9 : 1.83)}
-
-* Go straight to gmin stepping: at slow with vc near 1.9 V the plain first iteration and the
-* transient operating point fail, while gmin stepping followed by a transient start converges.
-.option noopiter
+* tap's in this bench, 1.9 V at typical and 1.83 V at fast (0.978 of the tap). At slow the
+* balance lies near 2.0 V (0.875 of the tap at 1.86 V, 1.096 at 2.12 V), but there the operating
+* point failed, so slow runs at 2.2 V, where it converges, 13 % above balance.
+.param vc_cal = {vddh < 3.15 ? 2.2 : (vddh < 3.45 ? 1.9 : 1.83)}
 vvc vc_src 0 {vc_cal}
 xvcf vc_src vc 0 master_filter
 
@@ -101,12 +97,10 @@ let taps = vector(3)
 let ratios = vector(3)
 
 * nominal vc, then a step each side, each with the windows a quarter period later
-* The step moves the corner by about 8 %: 150 mV at slow, 80 mV at typical, 40 mV at fast.
+* The step moves the corner by about 8 % at typical and 9 % at fast. At slow 80 mV moves it by
+* only 3 %, but the operating point is known to converge there from 2.12 to 2.28 V.
 let rail = @vddh[dc]
 let vc_step = 0.08
-if rail < 3.15
-  let vc_step = 0.15
-end
 if rail > 3.45
   let vc_step = 0.04
 end
