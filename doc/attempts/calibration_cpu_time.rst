@@ -34,6 +34,18 @@ Cause: the run's cost is set by device evaluation at every timepoint of a circui
 every clock, not by the logic's bridges. The full tt calibration transient (330 us) took 22.9
 minutes of wall time, so at most that of CPU, with other runs sharing the machine.
 
-Next: trapezoidal integration is not taken, because its ringing on the switched nodes could move
-the compared difference of a few millivolts that each decision rests on, and it was not shown
-equal to Gear on a whole calibration. The target stays listed.
+Next: a whole tt calibration with ``method=trap``.
+
+Attempt 2
+---------
+
+Run: the whole tt calibration deck with ``method=trap`` added to its options, one thread, on the
+revision with the new slave branches and the first-cut master, DAC and detectors.
+
+Result: its trial codes matched the Gear run's up to bit 1 (16, 8, 12, 10), and the transient
+then stopped on 'timestep too small' at 237.7 us, at node iref, after 863 s of CPU.
+
+Cause: trapezoidal integration is not robust on this circuit's switched nodes.
+
+Next: Gear stays. The target stays listed; the cost per timepoint can only fall with fewer
+devices switching in the calibration blocks, which is a design question, not a setting.
