@@ -42,7 +42,7 @@ Attempt 2
 Run: the whole tt calibration deck with ``method=trap`` added to its options, one thread, on the
 revision with the new slave branches and the first-cut master, DAC and detectors.
 
-Result: its trial codes matched the Gear run's up to bit 1 (16, 8, 12, 10), and the transient
+Result: its trial codes for bits 4 to 1 (16, 8, 12, 10) matched the Gear run's, and the transient
 then stopped on 'timestep too small' at 237.7 us, at node iref, after 863 s of CPU.
 
 Cause: trapezoidal integration is not robust on this circuit's switched nodes.
