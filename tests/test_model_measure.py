@@ -45,3 +45,15 @@ def test_missing_or_garbled_input_fails():
         settled_value(1.0, float("nan"), 1.1, tolerance=1e-4)
     with pytest.raises(MeasureError):
         settled_value(1.0, 1.1, 1.12, tolerance=0.0)
+
+
+def test_settled_value_extends_a_damped_overshoot():
+    # steps of -0.6 and +0.3 about a final value of 2.0, ratio -0.5
+    assert settled_value(2.4, 1.8, 2.1, tolerance=1e-6) == pytest.approx(2.0, abs=1e-9)
+    # the same settling mirrored
+    assert settled_value(1.6, 2.2, 1.9, tolerance=1e-6) == pytest.approx(2.0, abs=1e-9)
+
+
+def test_settled_value_fails_on_growing_alternation():
+    with pytest.raises(MeasureError):
+        settled_value(2.0, 2.1, 1.95, tolerance=1e-6)

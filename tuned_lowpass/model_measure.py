@@ -11,8 +11,9 @@ SETTLING_RATIO_MAX = 0.7
 def settled_value(early, middle, late, tolerance):
     """Final value of a first-order settling from three averages at equally spaced times.
 
-    The last step is extended as a geometric series. A last step within TOLERANCE is taken as
-    settled, so noise on a settled signal does not have to look exponential.
+    The last step is extended as a geometric series. Alternating steps, a damped overshoot seen
+    across its peak, extend the same way. A last step within TOLERANCE is taken as settled, so
+    noise on a settled signal does not have to look exponential.
     """
     values = [early, middle, late, tolerance]
     if any(value is None for value in values):
@@ -29,6 +30,6 @@ def settled_value(early, middle, late, tolerance):
     if abs(last) <= tolerance:
         return late
     ratio = last / first if first != 0 else math.inf
-    if not 0 < ratio < SETTLING_RATIO_MAX:
+    if ratio == 0 or abs(ratio) >= SETTLING_RATIO_MAX:
         raise MeasureError(f"steps {first:.3e} then {last:.3e} are not one settling exponential")
     return late + last * ratio / (1.0 - ratio)
