@@ -50,6 +50,15 @@ Damping branch
    The damping branch (rmos_q) scales the unit branch's rppd length by 0.7071 and its MOSFET width
    by 1.4142 at the same length, so one control voltage tunes every branch.
 
+Branches with a small poly share
+   The published R-MOSFET branch splits its resistance between poly and a triode device. Here the
+   poly is 3 squares (about 0.8 kOhm) and the hv NMOS (2.4u/16u) carries about 0.99 of each
+   66.3 kOhm branch. In series with poly, the device's square-law term returns as a cubic that
+   compressed the calibration tone by about 1 % at fast, -40 C, code 0; alone, its even-order
+   term cancels in the balanced core. The tone's compression is now under 0.3 % at every point
+   run (compression benches, schematic). The cost is a vc range of 1.95 to 2.60 V, a third more
+   gate load on vc, and about 0.3 % of corner per mV of the core's common mode.
+
 Master loop
 -----------
 
@@ -58,6 +67,14 @@ Replica of four unit branches
    facing. Each pair acts as one device of twice the length whose ends sit symmetric about the
    common mode at any MOSFET share, as the slave's devices do at rest. The four together equal one
    66.3 kOhm branch.
+
+Sampled reference for the integrator
+   The switched-capacitor resistor sees vref and the summing node only at the ends of its
+   phases, where the sawtooths sit away from their means, while the replica sees the means. The
+   integrator's reference is therefore vref sampled at the end of phase 1 onto 2 pF and passed
+   on in phase 2, so the loop balances the same samples that the bank works on. The
+   summing-node capacitor is 20 lv NMOS devices to vss, which keeps the tuning rail off the
+   virtual ground.
 
 Clock generator with RC delays
    The non-overlap of the two phases is set by rppd and cap_cmim RC sections between kit gates
@@ -75,14 +92,25 @@ DAC cells steer rather than dump
    costs 1.2 % of the tone, and corrects it with a PMOS trim pair against fixed 3 uA sinks. Its
    bias input is a cascoded diode behind 19.5 kOhm.
 
+DAC common mode held by a fast path
+   The slave's inputs draw a common-mode current at twice the tone, and the switching cells
+   inject charge at each step, so a slow common-mode loop alone let the taps move by millivolts.
+   A proportional path (sense with feed-forward capacitors, a weak-inversion pair and PMOS
+   sources against cascoded sinks, 4 pF on each output) holds the common mode through each
+   step, and the slow loop trims the rest. Each cell's switches are driven make-before-break
+   from kit gates, because an open cascode drain dumped its charge into the output. Every mirror
+   device uses 2.18 um fingers and the quarter-sine weights are whole fingers (35, 30, 20, 7),
+   because in weak inversion the current per width follows the finger width. The DAC draws
+   about 175 uA during calibration and nothing with en low.
+
 Two-stage comparator preamplifier
    The comparator has two output-offset-storage stages, each with a gain of about 5, ahead of the
    latch. One stage alone gave a gain of 1.75 from the hold nodes to the latch, too low against
    the latch's own offset.
 
 Detector bleed
-   The detectors bleed 0.5 nA into 2 pF hold capacitors, and the PMOS follower's bulk is tied to
-   vdd.
+   The detectors bleed about 0.1 nA into 2 pF hold capacitors from identical 0.15u/30u devices,
+   and the PMOS follower's bulk is tied to vdd.
 
 Latch sized for its unstored offset
    Offset storage removes the preamplifiers' offsets but not the strobed latch's, which reaches

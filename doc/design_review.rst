@@ -121,3 +121,144 @@ simulation that shows it, or is listed as pending.
      - serious
      - *pending*: budget the gain error of whole R-MOSFET branches from lpf_core mismatch runs.
      - pending
+
+Review of the first cut
+-----------------------
+
+The first cut, calibrating at tt, slow and fast, was read as at a design review, with short runs
+made for the review. A later review of the revised budgets worked from the first cut's figures
+without simulation (B1 to B5). Each finding keeps its failing case, the repair made and the run
+that covers it. Figures are from schematic runs of the blocks' own benches unless a row says
+otherwise; a cover marked *pending* is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The master set its replica 6.5 % low at codes 0, 16 and 31 (62.0 against 66.3 kOhm at
+       tt), leaving about 2 % of the bank for mismatch.
+     - serious
+     - The bank sampled vref at its sawtooth minimum and the summing node above its mean, while
+       the amplifier held the means equal. The amplifier now takes vref sampled at the end of
+       phase 1, and the summing-node capacitor goes to vss.
+     - ``master`` bench, row master_tracking: within 0.3 % at tt, missed at slow, -40 C (2.8 %)
+       and fast, 85 C (1.5 %), *pending*
+   * - F2
+     - 23 pF from the summing node to vddh gave a gain near 1 from vddh to vc at 40 to 100 kHz.
+     - serious
+     - The summing-node capacitor is referred to vss.
+     - ``master_rail`` (averaged loop, 1 kHz to 1 MHz) and ``master`` (clocked, 200 kHz), rows
+       rail_rejection and rail_rejection_clocked
+   * - F3
+     - The detector bench compared two identical detectors from one input, printed 0 and was read
+       by no row, while the searches ended one to five codes away from 200 kHz.
+     - serious
+     - A detection bench runs the DAC, string, switches, slave and four detectors through the real
+       windows. It found the maximum detectors' bleed at 5.5 nA instead of 0.5 nA, so each
+       reading followed the time from the last crest to the latch; both bleeds are now about
+       0.1 nA.
+     - ``detection`` bench, row detection_error: 0.26 % at tt, missed at slow and fast, *pending*
+   * - F4
+     - The DAC's headroom row ran at slow only; tt gave 54 mV and fast 28 mV against 50 mV.
+     - serious
+     - Bias shift resistors from 19.5 to 23.4 kOhm.
+     - ``dac`` bench, row dac_headroom_slow, now at every corner
+   * - F5
+     - The integrator's loop was broken at its high-impedance output, which hid C_int and the
+       filter (95 to 98 degrees read, 62 to 65 by double injection).
+     - moderate
+     - Double injection at the amplifier output.
+     - ``loop_gain`` bench, row pm_integrator
+   * - F6
+     - vc_margin was taken on the filtered vc, and the master bench stopped at fast, -40 C.
+     - moderate
+     - The margin is vddh less vcraw's extreme and the output device's saturation voltage; the
+       bench feeds its supplies through 1 Ohm onto 200 pF and vcm from an rppd divider.
+     - ``master`` bench, row vc_margin at every corner and at -40 and 85 C
+   * - F7
+     - Benches used a 130 Ohm resistor for the input switch, ideal vc, an ideal DAC load and
+       B-sources on the comparator's hold nodes; THD never ran at fast, -40 C, code 0.
+     - moderate
+     - THD, noise, compression and the core's loop gain run through input_mux with vc through
+       master_filter; the DAC bench is loaded by dac_load, input_mux, lpf_core and the
+       detectors; a THD row runs at fast, -40 C, code 0.
+     - ``thd``, ``thd_lowest``, ``noise``, ``loop_gain``, ``dac``; the comparator's drive and
+       THD with the clocked master's vc are *pending*
+   * - F8
+     - Loose whole-circuit tolerances move the compared difference by 0.12 mV, 15 % of an LSB.
+     - moderate
+     - The calibration bench prints the compared difference at each latch.
+     - ``calibration`` bench; the run at the sign-off tolerances is *pending*
+   * - F9
+     - The log reader dropped SPICE suffixes, the master's post printed nan and exited 0, and a
+       trim bit between the rails read as 0.
+     - moderate
+     - Each fails with a clear error.
+     - tests/test_spice.py, tests/test_master_post.py, ``calibration`` bench
+   * - F10
+     - The DAC's steps moved by up to 8 mV and started with spikes, so tapp's peak-to-peak was
+       1.042 times its fundamental's against 1.0064.
+     - serious
+     - A fast proportional common-mode path, make-before-break gating from kit cells, and every
+       mirror device at one finger width.
+     - ``dac`` bench, rows dac_tone_shape_tapp and dac_tone_shape_tapn at every corner
+   * - F11
+     - The logic's input bridge had an unknown band, so a timepoint on a clock edge gave two
+       rising edges; at the sign-off tolerances the tt search ran at twice its speed and ended at
+       code 15.
+     - serious
+     - Both thresholds at vdd/2.
+     - ``calibration`` bench, rows done_clocks (exactly 982), decision_level and decision_settle
+   * - B1
+     - A triode device in series with rppd compresses the 0.15 V tone by about 3 % at fast,
+       -40 C, code 0, and gives HD3 near -47 dB there.
+     - serious
+     - The branches' poly is cut to 3 squares, so the cubic term of the series combination
+       vanishes; see review_branch_share, *pending*.
+     - ``compression`` and ``compression_lowest`` (rows tone_compression and
+       tone_compression_lowest), ``thd_lowest``
+   * - B2
+     - The comparator's 1.66 mV worst of 90 draws is about 2 mV at 3 sigma, and the detection row
+       mixed two errors.
+     - moderate
+     - The latch and second stage are sized for the latch's unstored offset; detection is judged
+       on the hold nodes.
+     - ``comparator`` bench (sigma 0.21 mV at tt, 0.14 at slow, 0.35 at fast over 30 draws),
+       ``detection`` bench
+   * - B3
+     - The integrator's 0.13 Vpp sawtooth on the replica's gates lowers its mean conductance by
+       0.7 % cold and 0.16 % hot.
+     - moderate
+     - The vss-referenced summing-node capacitor takes the sawtooth to 27 to 63 mVpp without a
+       larger C_int.
+     - ``master`` bench, row replica_sawtooth; ``drift`` bench
+   * - B4
+     - The bank cannot hold 3 sigma of the first cut's raw-corner spread (about 3.7 %).
+     - serious
+     - Not yet measured with the repaired master.
+     - *pending* (master_spread)
+   * - B5
+     - The stress rule had no cited rating and one number for every pair.
+     - moderate
+     - A stress bench takes every kit MOS device's terminal pairs from the flattened netlist
+       through power-up in either supply order and lock, against the SG13G2 Process
+       Specification, Section 2.
+     - ``stress`` bench at fast; the level shifter (3.89 V) and a summing-node switch (1.68 V)
+       miss, *pending*
+   * - Case 3
+     - Drift after the word is frozen had no bench.
+     - serious
+     - A drift bench holds the word found at one temperature end and measures the corner at the
+       other, at both supply extremes.
+     - ``drift`` bench, rows drift_low and drift_high
+   * - Case 5
+     - The gain error of whole R-MOSFET branches was not budgeted from mismatch runs.
+     - serious
+     - Measured over 30 draws at tt and at fast, -40 C, code 0.
+     - ``gain`` and ``gain_lowest`` benches, missed, *pending*
