@@ -117,6 +117,25 @@ Comparator trip search stopped at slow
    in the last step of the trip search, where the latch is nearly metastable. The trip deck now
    sets a 1 TOhm shunt on every node.
 
+DAC tone shaped by its own common mode
+   The DAC's outputs were held only by a slow common-mode loop, so the slave's common-mode input
+   current and the cells' switching charge moved the single-ended taps by millivolts, and
+   break-before-make switching left cascode drains open for a moment. tapp's peak-to-peak was
+   1.039 times its fundamental's against a clean staircase's 1.0064. A fast proportional
+   common-mode path and make-before-break gating from kit cells now keep both taps within 0.16 %
+   of a clean staircase.
+
+Staircase levels set by finger width
+   In weak inversion the current per width follows the finger width, so cells with 7.6 to
+   8.7 um fingers put the levels up to 2 % off. Every mirror device now has 2.18 um fingers and
+   the weights are whole fingers.
+
+Detector bleed eleven times its design
+   A 0.15 um NMOS mirrored from a 1 um diode gave 5.5 nA instead of 0.5 nA, so the hold node
+   drooped nearly 1 mV a clock and each latch read the phase of the last crest, which the windows
+   shift by a quarter period every bit. Both bleeds now come from identical narrow devices at
+   about 0.1 nA.
+
 Comparator operating point
    The comparator's storage nodes had no DC path with storage open, and the operating point
    failed at slow with mismatch. Storage is now held closed whenever the comparator is not
