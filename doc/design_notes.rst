@@ -137,6 +137,6 @@ Whole-circuit transient
 
    After the logic's input bridge lost its unknown band, the tt calibration was run once at
    reltol 1e-4 and trtol 7 on the revision with the first-cut blocks. It was stopped after
-   about 280 CPU-minutes, past the decisions of bits 4 and 3: its trial codes (16, 8, 12)
+   108 CPU-minutes, past the decisions of bits 4 and 3: its trial codes (16, 8, 12)
    matched those of the run at the loose settings (16, 8, 12, 10, 9, final 8). The later bits
    were not reached.
