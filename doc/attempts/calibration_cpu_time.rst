@@ -32,7 +32,8 @@ each. Variants, each against the same 25 us or 45 us run:
 
 Cause: the run's cost is set by device evaluation at every timepoint of a circuit that switches
 every clock, not by the logic's bridges. The full tt calibration transient (330 us) took 22.9
-minutes of wall time, so at most that of CPU, with other runs sharing the machine.
+minutes of wall time, so at most that of CPU, with other runs sharing the machine. The
+transient of the revision with the new slave branches took 1384 s of CPU (23.1 minutes).
 
 Next: a whole tt calibration with ``method=trap``.
 
