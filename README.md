@@ -89,16 +89,21 @@ means that every failure is on the list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make calibrate` | Runs the whole circuit's power-up calibration at the typical corner and prints the calibrated -3 dB frequency, the code and Vc |
+| `make calibrate` | Runs the whole circuit's power-up calibration at the typical corner, shows each trial word as it runs, and prints the calibrated -3 dB frequency, the code and Vc (about 25 CPU-minutes) |
 | `make test` | Runs the unit tests, then `signoff run signoff/tuned_lowpass.toml` |
 | `make logic` | Runs the logic testbench in Icarus |
 
 `.ci/run` installs the Python packages, prints `signoff/pending` and calls `make test`.
 
-The whole-circuit calibration bench at typical took 26.5 minutes of CPU for its 330 us transient
-on one ngspice thread, and about 1.5 minutes more for the AC run and the model's block runs
-(`signoff sim signoff/tuned_lowpass.toml calibration --corner tt`, schematic). That is over the
-20-minute target, so `signoff/pending` lists it. The three corners run side by side in CI.
+The whole-circuit calibration transient at typical took 1384 s of CPU (23.1 minutes) on one
+ngspice thread, and about a minute more goes to the AC run and the model's block runs
+(`signoff sim signoff/tuned_lowpass.toml calibration --corner tt`, schematic, on the revision
+just before the master's repair was merged).
+That is over the 15-minute target, so `signoff/pending` lists it, with the profile under
+doc/attempts. The three corners run side by side in CI. A whole calibration prints, for each
+bit, the trial word, the compared difference at the latch and the decision's level and
+settling at the edge that samples it, and it fails unless cal_done rises exactly 982 clocks
+after the first clock edge after reset.
 
 ## Layout of the repository
 
