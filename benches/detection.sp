@@ -9,11 +9,10 @@ xben cal_en en_src vdd 0 sg13g2_buf_1
 xbias iref cal_en vcm ib_op1 ib_op2 ib_master ib_dac ib_pk1 ib_pk2 ib_cmp vdd 0 bias
 
 * control voltage through the ripple filter
-* The clocked master is not run here. vc is set near where the output's peak-to-peak meets the
-* tap's in this bench, 1.9 V at typical and 1.83 V at fast (0.978 of the tap). At slow the
-* balance lies near 2.0 V (0.875 of the tap at 1.86 V, 1.096 at 2.12 V), but there the operating
-* point failed, so slow runs at 2.2 V, where it converges, 13 % above balance.
-.param vc_cal = {vddh < 3.15 ? 2.2 : (vddh < 3.45 ? 1.9 : 1.83)}
+* The clocked master is not run here. vc is set to the level that the whole-circuit calibration
+* settles on at each corner with the present branches (2.090 V at typical, 2.042 V at slow,
+* 2.122 V at fast).
+.param vc_cal = {vddh < 3.15 ? 2.042 : (vddh < 3.45 ? 2.090 : 2.122)}
 vvc vc_src 0 {vc_cal}
 xvcf vc_src vc 0 master_filter
 

@@ -15,6 +15,9 @@ SUPPLIES = {"low": (1.08, 3.0), "high": (1.32, 3.6)}
 SEARCH_TOLERANCE = 0.5 * model.BANK_STEP / model.BANK_FLOOR
 EXTRA_TRIALS = 2
 
+# Lock averages for a second try, in clocks
+LONG_LOCK_ENDS = (160, 176, 192)
+
 
 def at_point(env, name, temp, vdd, vddh):
     """A copy of ENV whose header sets TEMP and the supplies, in its own run folder."""
@@ -35,7 +38,12 @@ def at_point(env, name, temp, vdd, vddh):
 
 def corner_at(point, code):
     """Slave's -3 dB frequency with the master at CODE."""
-    vc = model_runs.master_vc(point, code)
+    try:
+        vc = model_runs.master_vc(point, code)
+    except measure.MeasureError as error:
+        # The master's slow tail at the hot end can outlast the model's lock; wait twice as long.
+        print(f"  code {code}: {error}, locking again for twice as long", flush=True)
+        vc = model_runs.master_vc(point, code, LONG_LOCK_ENDS)
     corner, _ = model_runs.raw_corner(point, vc)
     print(f"  code {code}: vc {vc:.4f} V, f-3dB {corner / 1e3:.3f} kHz", flush=True)
     return corner

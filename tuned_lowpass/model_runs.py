@@ -36,9 +36,9 @@ def _staircase_pwl(periods):
     return "\n".join("+ " + line for line in lines)
 
 
-def master_deck(env, code):
+def master_deck(env, code, window_ends=MASTER_WINDOW_ENDS):
     """Master at a fixed trim word, clocked by bench phases, loaded by the slave's gates."""
-    stop = (MASTER_WINDOW_ENDS[-1] + 0.5) * CLOCK_S
+    stop = (window_ends[-1] + 0.5) * CLOCK_S
     trims = []
     for bit in range(model.BITS):
         trims.append(f"vtrim{bit} trim{bit}_source 0 {'{vdd}' if code >> bit & 1 else '0'}")
@@ -74,7 +74,7 @@ def master_deck(env, code):
         "save v(vc)",
         f"tran 20n {stop:.6e} 0 50n",
         *[f"meas tran vc_window{index} avg v(vc) from={(end - MASTER_AVERAGE_CLOCKS) * CLOCK_S:.6e} "
-          f"to={end * CLOCK_S:.6e}" for index, end in enumerate(MASTER_WINDOW_ENDS)],
+          f"to={end * CLOCK_S:.6e}" for index, end in enumerate(window_ends)],
         ".endc",
         ".end",
         "",
@@ -82,10 +82,10 @@ def master_deck(env, code):
     return "\n".join(lines)
 
 
-def master_vc(env, code):
-    """Settled control voltage of the master at CODE."""
-    log = spice.run(master_deck(env, code), f"model_master{code}", env["dir"])
-    windows = [spice.measured(log, f"vc_window{index}") for index in range(len(MASTER_WINDOW_ENDS))]
+def master_vc(env, code, window_ends=MASTER_WINDOW_ENDS):
+    """Settled control voltage of the master at CODE, from averages ending at WINDOW_ENDS clocks."""
+    log = spice.run(master_deck(env, code, window_ends), f"model_master{code}", env["dir"])
+    windows = [spice.measured(log, f"vc_window{index}") for index in range(len(window_ends))]
     print("master vc averages " + ", ".join(f"{value:.5f}" for value in windows) + " V", flush=True)
     return model_measure.settled_value(*windows, tolerance=MASTER_TOLERANCE_V)
 
