@@ -129,6 +129,9 @@ means that every failure is on the list in `signoff/pending`.
 | `make logic` | Runs the logic testbench in Icarus |
 
 `.ci/run` installs the Python packages, prints `signoff/pending` and calls `make test`.
+On a clean clone with an empty HOME it took 48 minutes on 8 cores and 313 CPU-minutes, and ended
+SIGNOFF OPEN (commit 6e007cd). That is over the 150 CPU-minute budget, so `signoff/pending`
+lists it.
 
 The whole-circuit calibration transient at typical took 1384 s of CPU (23.1 minutes) on one
 ngspice thread, and about a minute more goes to the AC run and the model's block runs
