@@ -50,3 +50,26 @@ Cause: trapezoidal integration is not robust on this circuit's switched nodes.
 
 Next: Gear stays. The target stays listed; the cost per timepoint can only fall with fewer
 devices switching in the calibration blocks, which is a design question, not a setting.
+
+
+Attempt 3
+---------
+
+Run: the clock pin driven by a kit buffer (sg13g2_buf_1) from a 3.2 MHz sine instead of the pulse
+source, so that the clock's edges bring no source breakpoints. A 30 us cut of the calibration deck
+at tt, then the whole tt calibration, then the model's master deck at code 16 for 60 us with
+averages of 8 clocks from 15 us on, each against the same deck with the pulse clock.
+
+Result: the 30 us cut fell from 72 to 44 CPU-seconds (21 against 55 accepted timepoints a clock),
+and the whole calibration transient took about 8 minutes of CPU against 23. The master's vc,
+however, no longer settled: with the pulse clock its 8-clock averages agree within 0.05 mV from
+20 us on (2.06803 V), while with the sine clock they wander by -3 to +5 mV from window to window,
+and the model's settling test refused them. At reltol 1e-4 the sine-clocked averages settled
+0.8 mV above the pulse-clocked level, but the run took 91 CPU-seconds against 21. Runs at trtol
+7 and 20 took over three minutes and were stopped.
+
+Cause: the breakpoints are what resolve each switching instant of the switched-capacitor master,
+so a clock without them keeps the timestep too long across the charge transfers at trtol 50, and
+the charge error goes into vc.
+
+Next: the pulse clock stays. The target stays listed.
