@@ -180,3 +180,9 @@ Silent wrong values in the benches
    as 0. The reader now scales suffixes and fails on any other text, and every trim bit must lie
    within 10 % of vdd of a rail when the bench reads it.
 
+
+Gate-oxide leakage in the master's capacitors
+   The lv NMOS capacitors on the master's summing node and held reference leak through the gate
+   oxide, 148 nA and 15 nA at fast, 85 C in operating-point runs on the schematic, which set the
+   replica 1.5 % low there. MIM capacitors in their place met the tracking row at fast in a branch
+   run, but need about 70,000 um2 and left code 0 unsettled at slow, so the fix is not merged yet.
