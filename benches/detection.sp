@@ -9,10 +9,10 @@ xben cal_en en_src vdd 0 sg13g2_buf_1
 xbias iref cal_en vcm ib_op1 ib_op2 ib_master ib_dac ib_pk1 ib_pk2 ib_cmp vdd 0 bias
 
 * control voltage through the ripple filter
-* The clocked master is not run here. vc is set to the level that the whole-circuit calibration
-* settles on at each corner with the present branches (2.090 V at typical, 2.042 V at slow,
-* 2.122 V at fast).
-.param vc_cal = {vddh < 3.15 ? 2.042 : (vddh < 3.45 ? 2.090 : 2.122)}
+* The clocked master is not run here. vc is set to the level that puts the slave at 200 kHz
+* in the AC search of the THD bench at each corner (2.073 V at typical, 2.027 V at slow,
+* 2.110 V at fast).
+.param vc_cal = {vddh < 3.15 ? 2.027 : (vddh < 3.45 ? 2.073 : 2.110)}
 vvc vc_src 0 {vc_cal}
 xvcf vc_src vc 0 master_filter
 

@@ -7,16 +7,16 @@ xrin1 inp s1n vc vss rmos_branch
 xrin2 inn s1p vc vss rmos_branch
 xrq1 f1p s1n vc vss rmos_q
 xrq2 f1n s1p vc vss rmos_q
-xc11 s1n f1p cap_cmim w=89.4u l=89.4u
-xc12 s1p f1n cap_cmim w=89.4u l=89.4u
+xc11 s1n f1p cap_cmim w=87.82u l=87.82u
+xc12 s1p f1n cap_cmim w=87.82u l=87.82u
 xrf1 f2n s1n vc vss rmos_branch
 xrf2 f2p s1p vc vss rmos_branch
 xa2 s2p s2n r2p r2n cm2 vcm ib2 vdd vss core_ota
 xs2 f2p f2n cm2 vss core_cmsense
 xr21 f1p s2n vc vss rmos_branch
 xr22 f1n s2p vc vss rmos_branch
-xc21 s2n f2p cap_cmim w=89.4u l=89.4u
-xc22 s2p f2n cap_cmim w=89.4u l=89.4u
+xc21 s2n f2p cap_cmim w=87.82u l=87.82u
+xc22 s2p f2n cap_cmim w=87.82u l=87.82u
 xw1 s1p vss cparasitic c=20f
 xw2 s1n vss cparasitic c=20f
 xw3 s2p vss cparasitic c=20f

@@ -7,9 +7,9 @@ xrin1 inp s1n vc vss rmos_branch
 xrin2 inn s1p vc vss rmos_branch
 xrq1 o1p s1n vc vss rmos_q
 xrq2 o1n s1p vc vss rmos_q
-* 12 pF, bottom plate on the opamp output
-xc11 s1n o1p cap_cmim w=89.4u l=89.4u
-xc12 s1p o1n cap_cmim w=89.4u l=89.4u
+* 11.6 pF, bottom plate on the opamp output; sized so the typical search ends near code 16
+xc11 s1n o1p cap_cmim w=87.82u l=87.82u
+xc12 s1p o1n cap_cmim w=87.82u l=87.82u
 
 * feedback crossed for the sign inversion
 xrf1 outn s1n vc vss rmos_branch
@@ -19,8 +19,8 @@ xrf2 outp s1p vc vss rmos_branch
 xa2 s2p s2n outp outn vcm ib2 vdd vss opamp
 xr21 o1p s2n vc vss rmos_branch
 xr22 o1n s2p vc vss rmos_branch
-xc21 s2n outp cap_cmim w=89.4u l=89.4u
-xc22 s2p outn cap_cmim w=89.4u l=89.4u
+xc21 s2n outp cap_cmim w=87.82u l=87.82u
+xc22 s2p outn cap_cmim w=87.82u l=87.82u
 
 * wire loads
 xw1 s1p vss cparasitic c=20f
