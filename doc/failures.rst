@@ -180,9 +180,15 @@ Silent wrong values in the benches
    as 0. The reader now scales suffixes and fails on any other text, and every trim bit must lie
    within 10 % of vdd of a rail when the bench reads it.
 
-
 Gate-oxide leakage in the master's capacitors
    The lv NMOS capacitors on the master's summing node and held reference leak through the gate
    oxide, 148 nA and 15 nA at fast, 85 C in operating-point runs on the schematic, which set the
    replica 1.5 % low there. MIM capacitors in their place met the tracking row at fast in a branch
    run, but need about 70,000 um2 and left code 0 unsettled at slow, so the fix is not merged yet.
+
+Full vddh across the level shifter's gates
+   The first level shifter swung every hv gate between vss and vddh, so at fast (vddh 3.6 V) its
+   devices saw up to 3.89 V across gate and source or drain, with the latch nodes ringing below
+   vss, against the 3.3 V rating. The shifter is now cascoded, with gates at vddh/3 and 2 vddh/3
+   from a 600 kOhm string, and its worst pair is 2.65 V in the stress bench at fast (schematic,
+   signoff sim stress --corner fast).
