@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/tuned_lowpass.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all calibrate test unit logic signoff clean
+.PHONY: all calibrate test unit logic signoff crossings clean
 
 all: test
 
@@ -28,6 +28,11 @@ logic:
 
 signoff:
 	signoff run $(CONFIG)
+
+# Each block's shortest benches and two calibrations at the crossings of the corners, outside CI
+# (about 110 CPU-minutes, 4 jobs at once); writes doc/crossings.rst
+crossings:
+	$(PYTHON) scripts/crossings.py --jobs 4
 
 clean:
 	rm -rf build spec
