@@ -41,9 +41,4 @@ xmr pr vcm ctail vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=20.7u pd=
 xmd pb pb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xme pr pr vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wire loads
-xcw1 outp vss cparasitic c=20f
-xcw2 outn vss cparasitic c=20f
-xcw3 x1 vss cparasitic c=10f
-xcw4 x2 vss cparasitic c=10f
 .ends core_ota
