@@ -2,9 +2,11 @@
 
 PYTHON ?= python3
 CONFIG := signoff/tuned_lowpass.toml
+CORE_CONFIG := signoff/lpf_core.toml
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all calibrate test unit logic signoff clean
+.PHONY: all calibrate test unit logic layout signoff clean
 
 all: test
 
@@ -26,8 +28,14 @@ unit:
 logic:
 	signoff sim $(CONFIG) logic
 
-signoff:
-	signoff run $(CONFIG)
+# lpf_core's GDS and its picture
+layout:
+	$(KLAYOUT_PYTHON) layout/lpf_core.py
+	$(KLAYOUT_PYTHON) layout/plot.py
+
+# The drawn core is signed off on its own configuration first.
+signoff: layout
+	signoff run $(CORE_CONFIG); core=$$?; signoff run $(CONFIG) && exit $$core
 
 clean:
 	rm -rf build spec

@@ -7,16 +7,28 @@ xrin1 inp s1n vc vss rmos_branch
 xrin2 inn s1p vc vss rmos_branch
 xrq1 f1p s1n vc vss rmos_q
 xrq2 f1n s1p vc vss rmos_q
-xc11 s1n f1p cap_cmim w=87.82u l=87.82u
-xc12 s1p f1n cap_cmim w=87.82u l=87.82u
+xc11a s1n f1p cap_cmim w=43.91u l=43.91u
+xc11b s1n f1p cap_cmim w=43.91u l=43.91u
+xc11c s1n f1p cap_cmim w=43.91u l=43.91u
+xc11d s1n f1p cap_cmim w=43.91u l=43.91u
+xc12a s1p f1n cap_cmim w=43.91u l=43.91u
+xc12b s1p f1n cap_cmim w=43.91u l=43.91u
+xc12c s1p f1n cap_cmim w=43.91u l=43.91u
+xc12d s1p f1n cap_cmim w=43.91u l=43.91u
 xrf1 f2n s1n vc vss rmos_branch
 xrf2 f2p s1p vc vss rmos_branch
 xa2 s2p s2n r2p r2n cm2 vcm ib2 vdd vss core_ota
 xs2 f2p f2n cm2 vss core_cmsense
 xr21 f1p s2n vc vss rmos_branch
 xr22 f1n s2p vc vss rmos_branch
-xc21 s2n f2p cap_cmim w=87.82u l=87.82u
-xc22 s2p f2n cap_cmim w=87.82u l=87.82u
+xc21a s2n f2p cap_cmim w=43.91u l=43.91u
+xc21b s2n f2p cap_cmim w=43.91u l=43.91u
+xc21c s2n f2p cap_cmim w=43.91u l=43.91u
+xc21d s2n f2p cap_cmim w=43.91u l=43.91u
+xc22a s2p f2n cap_cmim w=43.91u l=43.91u
+xc22b s2p f2n cap_cmim w=43.91u l=43.91u
+xc22c s2p f2n cap_cmim w=43.91u l=43.91u
+xc22d s2p f2n cap_cmim w=43.91u l=43.91u
 xw1 s1p vss cparasitic c=20f
 xw2 s1n vss cparasitic c=20f
 xw3 s2p vss cparasitic c=20f

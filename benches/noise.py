@@ -21,6 +21,23 @@ SWEEP_HZ = (800, 250e3)
 CONTRIBUTION = re.compile(r"^onoise_total_(\S.*?)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
+def shorted_core_resistors(netlist):
+    """Bodies of the core's rppd instances with both ends on one net, as the noise log names them.
+
+    The drawn core's dummy resistors have both ends on vss and make no output noise.
+    """
+    names, inside = set(), False
+    for line in netlist.read_text().lower().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "lpf_core"]:
+            inside = True
+        elif fields[:1] == [".ends"]:
+            inside = False
+        elif inside and len(fields) > 4 and "rppd" in fields and fields[1] == fields[2]:
+            names.add(f"n.xdut.{fields[0]}.nr1_body thermal noise")
+    return names
+
+
 def main():
     env = spice.environment()
     vc = search_vc(env, "noise_search", "signal", TARGET_HZ)
@@ -54,9 +71,11 @@ print all
         print(f"  negative: {name}", flush=True)
 
     # the rppd bodies must make thermal noise
-    resistors = [value for name, value in contributions if name.endswith("_body thermal noise")]
+    dummies = shorted_core_resistors(env["netlist"])
+    resistors = [value for name, value in contributions if name.endswith("_body thermal noise") and name not in dummies]
     silent = sum(1 for value in resistors if not value > 0)
-    print(f"rppd bodies with thermal noise: {len(resistors) - silent} of {len(resistors)}", flush=True)
+    print(f"rppd bodies with thermal noise: {len(resistors) - silent} of {len(resistors)}, "
+          f"{len(dummies)} shorted dummies left out", flush=True)
     if negative or not resistors or silent:
         raise spice.SimulationError("implausible noise contributions")
 
