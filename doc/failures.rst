@@ -153,6 +153,38 @@ Detector error with a mismatched amplitude
    below 1. The reference string in that run is now driven so that its tap matches the expected
    output.
 
+Layout of lpf_core
+------------------
+
+Slave capacitor over the MIM limit
+   One 87.82 um MIM is 7712 um2, over the 5625 um2 that a single MIM may have (MIM.g), and the
+   kit's PCell stops at 8 pF. Each slave capacitor was split into four 43.91 um units, in the
+   schematic too.
+
+Wire loads refused by LVS
+   LVS stopped on the cparasitic wire loads in lpf_core.spice and core_ota.spice, which no layout
+   can hold. They were removed once the block was drawn, because the extraction now gives the
+   wiring.
+
+Five-nanometre notch at the damping devices
+   DRC found an M1.b notch at each rq device. The script took the finger height as w/ng
+   (3.733 um), while the PCell draws 3.73 um, so the strip extensions started 5 nm off the strips.
+   The script now takes the strip ends from the PCell's own Metal1.
+
+Port label off its track
+   Pin.f_M3 flagged the ib1 label, which sat 0.2 um past a track that has a single connection
+   point. Labels are now placed on the track's end point.
+
+Noise bench stopped on the extraction
+   The noise bench's plausibility check stopped on two rppd bodies with no thermal noise. They
+   were the dummy branches' resistors, whose ends are both on vss. The bench now leaves out
+   resistors shorted in the core's own netlist and still fails on any other silent body.
+
+THD row judged on the schematic
+   In lpf_core's own configuration, the opamp's subcells were listed as cells with no layout, so
+   the THD row counted as met on their schematics although the flat extraction already holds
+   them. They are now part of lpf_core's schematic, and only the bench's undrawn neighbours remain.
+
 Whole circuit
 -------------
 

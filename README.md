@@ -35,6 +35,9 @@ to the calibrated levels of the present branches and the drift bench's master lo
 longer try, so those rows' next figures will differ from the ones shown. Rows that are not met
 are listed in `signoff/pending` with their reasons.
 
+lpf_core has been drawn since that run (doc/layout.rst), and every bench that lists it now
+simulates its extraction. The table keeps the figures of the earlier run.
+
 The calibrations ended at code 23 (tt), 26 (slow) and 27 (fast), with vc at 2.090, 2.042 and
 2.122 V after calibration; `make calibrate` prints the same code and vc at tt.
 
@@ -118,14 +121,16 @@ The calibrations ended at code 23 (tt), 26 (slow) and 27 (fast), with vc at 2.09
 ## Use
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Icarus
-Verilog, the OpenROAD flow under `$FLOW_HOME`, Python 3 with numpy and pytest, and `signoff`, the
+Verilog, the OpenROAD flow under `$FLOW_HOME`, Python 3 with numpy and pytest, KLayout's Python
+module (`$PYTHON_EXE`), and `signoff`, the
 project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that every failure is on the list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make calibrate` | Runs the whole circuit's power-up calibration at the typical corner, shows each trial word as it runs, and prints the calibrated -3 dB frequency, the code and Vc (about 25 CPU-minutes) |
-| `make test` | Runs the unit tests, then `signoff run signoff/tuned_lowpass.toml` |
+| `make layout` | Draws lpf_core into build/gds/lpf_core.gds and its picture into doc/lpf_core_layout.png |
+| `make test` | Runs the unit tests, draws lpf_core, then `signoff run signoff/lpf_core.toml` and `signoff run signoff/tuned_lowpass.toml` |
 | `make logic` | Runs the logic testbench in Icarus |
 
 `.ci/run` installs the Python packages, prints `signoff/pending` and calls `make test`.
@@ -148,6 +153,7 @@ after the first clock edge after reset.
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit per block, and the top netlist tuned_lowpass |
+| layout | The layout script of lpf_core and its plot script |
 | rtl | The calibration controller, its co-simulation wrapper and its testbench |
 | benches | ngspice decks and the Python command benches |
 | tuned_lowpass | Measurement code, ngspice runner and the calibration model |
