@@ -12,7 +12,7 @@ sys.path += [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/py
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 
 
-# Device sizes, read from the schematics
+# Read device sizes from the schematics
 
 def value(text):
     scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "f": 1e-9}
@@ -37,10 +37,10 @@ BRANCH = read_devices("rmos_branch")
 DAMPING = read_devices("rmos_q")
 CORE = read_devices("lpf_core")
 
-# slave capacitor unit and the number of units a capacitor
+# Take the slave capacitor unit from the schematic
 SLAVE_UNIT = CORE["c11a"]["w"]
 SLAVE_UNITS = sum(1 for name in CORE if name.startswith("c11"))
-# sense resistor in straight series segments; 10 keeps both ends at the top
+# Split each sense resistor into straight segments. An even count keeps both ends at the top.
 SENSE_SEGMENTS = 10
 
 GRID = 0.005
@@ -91,7 +91,7 @@ class Drawing:
         return found
 
     def via(self, layer, x, y, net):
-        # one cut with 0.4 um pads above and below
+        # Draw one cut with 0.4 um pads
         below, above = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),
                         "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5")}[layer]
         self.box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -103,7 +103,7 @@ class Drawing:
         self.top.shapes(self.layers["Metal3.pin"]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
 
     def check_shorts(self):
-        # report wires of two nets that touch or come too close on one layer
+        # Report wires of two nets that touch or come too close on one layer
         space = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21, "TopMetal1": 1.64}
         by_layer = {}
         for layer, box, net in self.wires:
@@ -122,7 +122,7 @@ class Drawing:
         return problems
 
 
-# MOS device with its fingers strapped: S bar above, D bar below, gate bar under that
+# Strap each MOS device with one bar above, one below and a gate bar under that
 
 class Mos:
     def __init__(self, drawing, kind, x, y, w, l, ng):
@@ -212,12 +212,6 @@ def spine(drawing, net, x, channels):
         channel.reach[net].append(x)
 
 
-def tap_row(drawing, kind, x1, x2, y):
-    """Substrate or well tap strip, 1 um tall, returns its Metal1 centre height"""
-    drawing.pcell(kind, x1, y, w=f"{snap(x2 - x1):g}u", l="1u")
-    return y + 0.5
-
-
 def resistor(drawing, x, y, w, l):
     """rppd standing up; returns its bottom and top head centres"""
     drawing.pcell("rppd", x, y, w=f"{w:g}u", l=f"{l:g}u", b="0")
@@ -231,7 +225,7 @@ def capacitor(drawing, x, y, size, top_net, bottom_net, side, strap_at=0.3, tab_
     """
     drawing.pcell("cmim", x, y, w=f"{size:g}u", l=f"{size:g}u")
     edge = y + size + 0.6 if side > 0 else y - 0.6
-    # top plate through a TopMetal1 strap to a Metal5 pad outside the bottom plate
+    # Bring the top plate out on a TopMetal1 strap to a Metal5 pad
     strap = snap(x + size * strap_at)
     pad_y = edge + side * 3.0
     far = y + size - 0.32 if side > 0 else y + 0.32
@@ -239,7 +233,7 @@ def capacitor(drawing, x, y, size, top_net, bottom_net, side, strap_at=0.3, tab_
     drawing.box("Metal5", strap - 1.0, pad_y - 1.0, strap + 1.0, pad_y + 1.0, top_net)
     drawing.box("TopVia1", strap - 0.21, pad_y + side * 0.2 - 0.21, strap + 0.21, pad_y + side * 0.2 + 0.21)
     drawing.via("Via4", strap, pad_y - side * 0.6, top_net)
-    # bottom plate through a Metal5 tab
+    # Bring the bottom plate out on a Metal5 tab
     tab = snap(x + size * tab_at)
     drawing.box("Metal5", tab - 1.0, edge - side * 0.5, tab + 1.0, pad_y + side * 1.0, bottom_net)
     drawing.via("Via4", tab, pad_y, bottom_net)
@@ -253,7 +247,7 @@ def mos(drawing, name, sizes, x, y, split=1):
     return Mos(drawing, kind, x, y, device["w"] / split, device["l"], ng // split)
 
 
-# Opamp: three transistor rows, passives and the compensation capacitors
+# Draw an opamp in three transistor rows, a resistor row and a capacitor row
 
 def draw_opamp(drawing, x0, y0, ports, prefix):
     def net(local):
@@ -263,8 +257,7 @@ def draw_opamp(drawing, x0, y0, ports, prefix):
     xd = x0 + len(spine_nets) * TRACK_PITCH + 2.0
     gap = 2.0
 
-    # first NMOS row: output sinks and bias references
-    tap = tap_row(drawing, "ptap1", xd - 1.5, xd + 10, y0)
+    # Place the output sinks and bias references
     y = y0 + 4.0
     row1 = {}
     x = xd
@@ -272,17 +265,16 @@ def draw_opamp(drawing, x0, y0, ports, prefix):
         row1[name] = mos(drawing, name, OTA, x, y)
         x += row1[name].width + gap
     tap_right = x
-    drawing.pcell("ptap1", xd + 10.5, y0, w=f"{snap(tap_right - xd - 10.5):g}u", l="1u")
+    drawing.pcell("ptap1", xd - 1.5, y0, w=f"{snap(tap_right - xd + 1.5):g}u", l="1u")
     top1 = max(d.top for d in row1.values())
     chB = Channel(drawing, top1 + 1.0, [net(n) for n in ("vss", "ib", "ctail", "outp", "outn")])
     row1["m7"].connect(net("vss"), net("outp"), net("ib"))
     row1["mb"].connect(net("vss"), net("ib"), net("ib"))
     row1["m9"].connect(net("vss"), net("ctail"), net("ib"))
     row1["m8"].connect(net("vss"), net("outn"), net("ib"))
-    chB.drop(net("vss"), xd - 1.0, tap)
-    drawing.box("Metal1", xd - 1.5, tap - 0.3, xd + 10, tap + 0.3, net("vss"))
+    chB.drop(net("vss"), xd - 1.0, y0 + 0.5)
 
-    # second NMOS row: input pair halves about the tail source, common-mode pair outside
+    # Place the input pair halves about the tail source, the common-mode pair outside
     y2b = chB.top + 1.0
     y = y2b + 4.0
     row2 = {}
@@ -292,7 +284,6 @@ def draw_opamp(drawing, x0, y0, ports, prefix):
         row2[name] = mos(drawing, device, OTA, x, y, split)
         x += row2[name].width + gap
     drawing.pcell("ptap1", xd - 1.5, y2b, w=f"{snap(x - xd + 1.5):g}u", l="1u")
-    drawing.box("Metal1", xd - 1.5, y2b + 0.2, xd - 0.5, y2b + 0.8, net("vss"))
     top2 = max(d.top for d in row2.values())
     chC = Channel(drawing, top2 + 1.0, [net(n) for n in ("vss", "ib", "ctail", "tail", "x1", "x2", "inp", "inn", "pb", "pr", "cms", "vcm")])
     row2["ma"].connect(net("ctail"), net("pb"), net("cms"))
@@ -304,7 +295,7 @@ def draw_opamp(drawing, x0, y0, ports, prefix):
     row2["mr"].connect(net("ctail"), net("pr"), net("vcm"))
     chC.drop(net("vss"), xd - 1.0, y2b + 0.5)
 
-    # PMOS row in one well with its tap above
+    # Place the PMOS row in one well with its tap above
     y = chC.top + 3.5
     row3 = {}
     x = xd
@@ -324,7 +315,7 @@ def draw_opamp(drawing, x0, y0, ports, prefix):
     row3["m6"].connect(net("vdd"), net("outn"), net("x2"))
     chD.drop(net("vdd"), xd - 1.0, ntap_y + 0.5)
 
-    # transistor terminals to the channel above each row
+    # Bring every terminal to the channel above its row
     for row, channel in ((row1, chB), (row2, chC), (row3, chD)):
         for device in row.values():
             for terminal, fraction in (("g", 0.2), ("d", 0.5), ("s", 0.8)):
@@ -332,7 +323,7 @@ def draw_opamp(drawing, x0, y0, ports, prefix):
                 if device.width > 30:
                     channel.drop(device.nets[terminal], device.at(fraction - 0.1), device.bars[terminal])
 
-    # passives: zero resistors outside, sense resistors in straight segments
+    # Place the zero resistors outside the sense resistor segments
     rz, rs = OTA["rz1"], SENSE["rs1"]
     segment = snap(rs["l"] / SENSE_SEGMENTS)
     y = chD.top + 3.0
@@ -363,7 +354,7 @@ def draw_opamp(drawing, x0, y0, ports, prefix):
     chD.drop(net("x1"), *heads["rz1"][0])
     chD.drop(net("x2"), *heads["rz2"][0])
 
-    # Miller and sense capacitors above, plates brought down
+    # Place the Miller and sense capacitors above
     y = chE.top + 5.0
     x = xd
     for name, top_net, bottom_net, size in (("cc1", "outp", "z1", OTA["cc1"]["w"]), ("cs1", "outp", "cms", SENSE["cs1"]["w"]),
@@ -385,7 +376,7 @@ def opamp_spines(drawing, opamp, top_channel):
             spine(drawing, name, opamp["x0"] + 0.5 + i * TRACK_PITCH, used)
 
 
-# R-MOSFET array: one row of branches, mirror-symmetric about its centre, dummies at the ends
+# Mirror the R-MOSFET branches about the array's centre, with dummies at the ends
 
 BRANCHES = [("dummy", BRANCH, None, None), ("rin1", BRANCH, "inp", "s1n"), ("rf1", BRANCH, "outn", "s1n"),
             ("r21", BRANCH, "o1p", "s2n"), ("rq1", DAMPING, "o1p", "s1n"), ("rq2", DAMPING, "o1n", "s1p"),
@@ -430,7 +421,7 @@ def draw_branches(drawing, x0, y0):
                 top=resistor_y + max(BRANCH["r"]["l"], DAMPING["r"]["l"]) + 1.0)
 
 
-# Slave capacitors: two rows of units about a channel, each capacitor's units placed about the centre
+# Place each slave capacitor's units about the array's centre, in two rows around a channel
 
 SLAVE = {"c11": ("s1n", "o1p"), "c12": ("s1p", "o1n"), "c21": ("s2n", "outp"), "c22": ("s2p", "outn")}
 ROW_A = ["c11", "c12", "c21", "c22", "c22", "c21", "c12", "c11"]
@@ -455,7 +446,7 @@ def build():
     for i, net in enumerate(ARRAY_NETS):
         spine(drawing, net, branches["x0"] + 0.5 + i * TRACK_PITCH, [branches["channel"], top])
 
-    # slave capacitor units
+    # Draw the slave capacitor units
     pitch = SLAVE_UNIT + 1.2 + 4.0
     width = len(ROW_A) * pitch
     x0 = snap((opamp2["right"] - width) / 2)
@@ -481,7 +472,7 @@ def build():
     for channel in opamp1["channels"] + opamp2["channels"] + [branches["channel"], top]:
         channel.finish()
 
-    # port labels at the left end of their tracks
+    # Label the ports at the left end of their tracks
     for name in PORTS:
         drawing.label(name, min(top.reach[name]), top.tracks[name])
     return drawing
