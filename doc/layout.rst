@@ -127,67 +127,108 @@ o1p instead of o1n. LVS must report unmatched nets.
 Results
 -------
 
-The figures below come from single runs at each corner. Extraction figures are from the GDS of
-the script at commit 62899bd (the drawing has not changed since), schematic figures are from the
-same schematics with ``--schematic``. The noise row is taken at 85 C at every corner, as the
-specification sets it.
+Each figure below comes from one ``signoff sim`` run of the named bench on
+``signoff/tuned_lowpass.toml`` (the THD rows also on ``signoff/lpf_core.toml``, with the same
+values). Extraction figures are from the GDS of the script at commit 75f7468, schematic figures
+are from the same schematics with ``--schematic``. The noise row is taken at 85 C at every corner,
+as the specification sets it.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Run
+     - Bench
      - Corner
      - Extraction
      - Schematic
      - Limit
    * - THD, dB
-     - ``signoff sim signoff/lpf_core.toml thd``
+     - thd
      - tt
      - -76.92
      - -76.90
      - -60
    * - THD, dB
-     - same
+     - thd
      - slow
      - -70.35
      - -70.31
      - -60
    * - THD, dB
-     - same
+     - thd
      - fast
      - -80.16
      - -80.24
      - -60
+   * - THD at the lowest vc, dB
+     - thd_lowest
+     - fast, -40 C
+     - -60.66
+     - -60.64
+     - -60
    * - Noise, uVrms
-     - ``signoff sim signoff/tuned_lowpass.toml noise``
+     - noise
      - tt, 85 C
      - 73.87
      - 73.81
      - 150
    * - Noise, uVrms
-     - same
+     - noise
      - slow, 85 C
      - 73.43
      - 73.38
      - 150
    * - Noise, uVrms
-     - same
+     - noise
      - fast, 85 C
      - 74.56
      - 74.50
      - 150
+   * - Tone compression, %
+     - compression
+     - tt
+     - 0.2918
+     - 0.2917
+     - 0.3
+   * - Tone compression at the lowest vc, %
+     - compression_lowest
+     - fast, -40 C
+     - 0.0124
+     - 0.0132
+     - 0.3
+   * - Start-up settling, us
+     - startup
+     - tt
+     - 15.1
+     - 14.69
+     - 50
+   * - Calibrated -3 dB frequency, kHz
+     - calibration
+     - tt
+     - 199.40 (code 17)
+     - 199.28 (code 17)
+     - 192 to 208
+   * - Branch gain error, 3 sigma of 30 samples, %
+     - gain
+     - tt
+     - 2.55
+     - 2.50
+     - 0.5
 
-The schematic THD figures were run on ``signoff/tuned_lowpass.toml`` with ``--schematic``, which
-runs the same bench. A THD run on the extraction takes about 48 s of CPU (9 to 14 s on the
-schematic), and a noise run about 33 s (6 to 9 s).
+The extraction costs CPU time because Magic writes one device a finger and adds 720 coupling
+capacitors. On one ngspice thread, a THD run took about 48 s against 9 to 14 s on the schematic, a
+noise run about 33 s against 6 to 9 s, the 30-sample gain run 917 s against 161 s, and the tt
+calibration 1373 s against 807 s.
 
 The extraction holds 3150 fF of wiring (the pex check's ``lpf_core.wiring_fF``), far more than the
 20 fF a node that the schematic estimated. Each summing node carries about 285 fF and each opamp
 output about 260 to 320 fF, mostly from the long tracks of the upper channel. The largest
 couplings between signal nets are s1p to s1n (89 fF), s2p to s2n (84 fF), o1p to o1n (74 fF),
 s1p to s2n (45 fF) and s1n to o1p (31 fF, against 12 fF for s1p to o1n). THD and noise move by
-less than 0.1 dB and 0.1 % with them.
+less than 0.1 dB and 0.1 % with them, and the calibrated frequency by 0.12 kHz.
+
+The THD at the lowest vc has about 0.6 dB of margin, on the schematic too. The README's table,
+from a whole-circuit run on an earlier revision, shows -61.28 dB.
 
 Not done
 --------
