@@ -2,9 +2,11 @@
 
 PYTHON ?= python3
 CONFIG := signoff/tuned_lowpass.toml
+CORE_CONFIG := signoff/lpf_core.toml
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all calibrate test unit logic signoff crossings clean
+.PHONY: all calibrate test unit logic layout signoff crossings clean
 
 all: test
 
@@ -12,7 +14,7 @@ all: test
 # The bench's own log is followed while it runs, because signoff prints only at the end.
 CALIBRATION_LOG := build/signoff/tuned_lowpass.sim.calibration/spec/calibration/tt/command.log
 
-calibrate:
+calibrate: layout
 	@rm -f $(CALIBRATION_LOG); signoff sim $(CONFIG) calibration --corner tt & sim=$$!; \
 	tail --pid=$$sim -F -n +1 $(CALIBRATION_LOG) 2>/dev/null; \
 	wait $$sim
@@ -26,12 +28,18 @@ unit:
 logic:
 	signoff sim $(CONFIG) logic
 
-signoff:
-	signoff run $(CONFIG)
+# lpf_core's GDS and its picture
+layout:
+	$(KLAYOUT_PYTHON) layout/lpf_core.py
+	$(KLAYOUT_PYTHON) layout/plot.py
+
+# The drawn core is signed off on its own configuration first.
+signoff: layout
+	signoff run $(CORE_CONFIG); core=$$?; signoff run $(CONFIG) && exit $$core
 
 # Each block's shortest benches and two calibrations at the crossings of the corners, outside CI
 # (about 110 CPU-minutes, 4 jobs at once); writes doc/crossings.rst
-crossings:
+crossings: layout
 	$(PYTHON) scripts/crossings.py --jobs 4
 
 clean:
