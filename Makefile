@@ -6,7 +6,7 @@ CORE_CONFIG := signoff/lpf_core.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all calibrate test unit logic layout signoff crossings clean
+.PHONY: all calibrate test unit logic layout picture signoff crossings clean
 
 all: test
 
@@ -28,9 +28,12 @@ unit:
 logic:
 	signoff sim $(CONFIG) logic
 
-# lpf_core's GDS and its picture
+# lpf_core's GDS
 layout:
 	$(KLAYOUT_PYTHON) layout/lpf_core.py
+
+# The committed picture of the layout, made after a layout change
+picture: layout
 	$(KLAYOUT_PYTHON) layout/plot.py
 
 # The drawn core is signed off on its own configuration first.

@@ -9,7 +9,7 @@ script. Rows are packed from the device widths, so you must still run DRC and LV
 
 .. image:: lpf_core_layout.png
 
-The picture is made by ``layout/plot.py`` from the GDS that ``make layout`` writes, and its
+The picture is made by ``layout/plot.py`` (``make picture``) from the GDS that ``make layout`` writes, and its
 caption names the commit of the script that drew it.
 
 Floorplan
@@ -108,7 +108,7 @@ same units. It keeps its own estimated wire loads because it runs on schematics.
 Building and checking
 ---------------------
 
-You build the GDS and the picture with ``make layout``. The script needs the KLayout Python module
+You build the GDS with ``make layout`` and the picture with ``make picture``. The script needs the KLayout Python module
 (``$PYTHON_EXE``) and the PDK's PCells, which it loads from ``$PDK_ROOT``. The GDS is written to
 ``build/gds/lpf_core.gds`` and is never committed.
 

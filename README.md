@@ -129,7 +129,8 @@ means that every failure is on the list in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make calibrate` | Runs the whole circuit's power-up calibration at the typical corner, shows each trial word as it runs, and prints the calibrated -3 dB frequency, the code and Vc (about 25 CPU-minutes) |
-| `make layout` | Draws lpf_core into build/gds/lpf_core.gds and its picture into doc/lpf_core_layout.png |
+| `make layout` | Draws lpf_core into build/gds/lpf_core.gds |
+| `make picture` | Draws the GDS, then its picture into doc/lpf_core_layout.png |
 | `make test` | Runs the unit tests, draws lpf_core, then `signoff run signoff/lpf_core.toml` and `signoff run signoff/tuned_lowpass.toml` |
 | `make logic` | Runs the logic testbench in Icarus |
 
