@@ -11,7 +11,10 @@ TARGET_HZ = 200e3
 LOWEST_HZ = 0.92 * TARGET_HZ
 VC_LOW = 1.3
 VC_HIGH = 3.0
-SEARCH_STEPS = 14
+# secant search: steps at most, first step, and the accepted |ln(f3 / target)|
+SEARCH_STEPS = 10
+FIRST_STEP_V = 0.05
+SEARCH_TOLERANCE = 2e-5
 # Newton fails on the operating point with the ripple filter in place, and the transient op that
 # follows stops at 10 us by default, which leaves vc about 3 % short of its level behind the
 # filter (time constant near 3 us). Go straight to a 40 us transient op: the failed Newton and
@@ -93,7 +96,7 @@ def filtered_vc(level):
 
 
 def search_vc(env, name, path, target_hz):
-    """Bisect the level behind the ripple filter until the core's -3 dB frequency is TARGET_HZ."""
+    """Search the level behind the ripple filter until the core's -3 dB frequency is TARGET_HZ."""
     drive = ("vdp drive_p 0 dc {vdd/2} ac 0.5", "vdn drive_n 0 dc {vdd/2} ac 0.5 180")
     deck = spice.deck_head(env, "Search of vc for the biquad core") + core_circuit(
         path, *drive, filtered_vc(1.9)) + f"""
@@ -101,12 +104,35 @@ def search_vc(env, name, path, target_hz):
 set num_threads=1
 {OP_SETTINGS}
 save outp outn slave_p slave_n vc
-let vlow = {VC_LOW}
-let vhigh = {VC_HIGH}
+* secant steps on ln(f3 / target) from the middle of the range, which converge in a few AC runs
+* The search's vectors are made before the first AC, in the constant plot, so every later plot sees them.
+let target = {target_hz:g}
+let vprev = {(VC_LOW + VC_HIGH) / 2:.4f}
+let gprev = 0
+let vnow = 0
+let gnow = 0
+let vnext = 0
+let vc_search = 0
+let converged = 0
 let step = 0
+alter vraw = vprev
+ac dec 40 10k 1meg
+let hdb = db(v(outp) - v(outn)) - db(v(slave_p) - v(slave_n))
+let f3 = -1
+meas ac g0 find hdb at=10k
+let level = g0 - 3.0103
+meas ac f3 when hdb=level
+if f3 < 0
+  echo "search failed: no -3 dB point at vc = $&vprev"
+  quit 1
+end
+let gprev = ln(f3 / target)
+let vnow = vprev - {FIRST_STEP_V}
+if gprev < 0
+  let vnow = vprev + {FIRST_STEP_V}
+end
 while step < {SEARCH_STEPS}
-  let vmid = (vlow + vhigh) / 2
-  alter vraw = vmid
+  alter vraw = vnow
   ac dec 40 10k 1meg
   let hdb = db(v(outp) - v(outn)) - db(v(slave_p) - v(slave_n))
   let f3 = -1
@@ -114,17 +140,28 @@ while step < {SEARCH_STEPS}
   let level = g0 - 3.0103
   meas ac f3 when hdb=level
   if f3 < 0
-    echo "search failed: no -3 dB point at vc = $&vmid"
+    echo "search failed: no -3 dB point at vc = $&vnow"
     quit 1
   end
-  if f3 > {target_hz:g}
-    let vhigh = vmid
-  else
-    let vlow = vmid
+  let gnow = ln(f3 / target)
+  if abs(gnow) < {SEARCH_TOLERANCE:g}
+    let converged = 1
+    break
   end
+  let vnext = vnow - gnow * (vnow - vprev) / (gnow - gprev)
+  if vnext < {VC_LOW}
+    let vnext = {VC_LOW}
+  end
+  if vnext > {VC_HIGH}
+    let vnext = {VC_HIGH}
+  end
+  let vprev = vnow
+  let gprev = gnow
+  let vnow = vnext
   let step = step + 1
 end
-let vc_search = (vlow + vhigh) / 2
+let vc_search = vnow
+print converged
 print vc_search
 alter vraw = vc_search
 op
@@ -139,6 +176,8 @@ wrdata {name}_response.txt response
 .end
 """
     log = spice.run(deck, name, env["dir"])
+    if spice.measured(log, "converged") != 1:
+        raise spice.SimulationError(f"vc search did not converge in {SEARCH_STEPS} steps")
     vc = spice.measured(log, "vc_search")
     check_operating_point(log, vc)
 
