@@ -45,21 +45,32 @@ xgateq0 vcm vcm vc 0 rmos_q
 xgateq1 vcm vcm vc 0 rmos_q
 xwire vc 0 cparasitic c=200f
 
-* C_X and C_int at this corner
-* Copies of the bank's base capacitor, of one unit and of the integrating capacitor,
-* driven with a 0.5 V/us ramp.
+* C_X, C_int and the summing node's capacitor at this corner
+* Copies of the bank's base capacitor, of one unit, of the integrating capacitor and of the
+* ten summing-node capacitors, driven with a 0.5 V/us ramp.
 vbase base 0 pulse(0 0.5 0 1u 1u 0 2u)
 xbase base 0 cap_cmim w=53.69u l=53.69u
 vunit unit 0 pulse(0 0.5 0 1u 1u 0 2u)
 xunit unit 0 cap_cmim w=3.915u l=3.915u
 vint int 0 pulse(0 0.5 0 1u 1u 0 2u)
 xint int 0 cap_cmim w=81.6u l=81.6u
+vsumcap sumcap 0 pulse(0 0.5 0 1u 1u 0 2u)
+xsumcap0 sumcap 0 cap_cmim w=81.6u l=81.6u
+xsumcap1 sumcap 0 cap_cmim w=81.6u l=81.6u
+xsumcap2 sumcap 0 cap_cmim w=81.6u l=81.6u
+xsumcap3 sumcap 0 cap_cmim w=81.6u l=81.6u
+xsumcap4 sumcap 0 cap_cmim w=81.6u l=81.6u
+xsumcap5 sumcap 0 cap_cmim w=81.6u l=81.6u
+xsumcap6 sumcap 0 cap_cmim w=81.6u l=81.6u
+xsumcap7 sumcap 0 cap_cmim w=81.6u l=81.6u
+xsumcap8 sumcap 0 cap_cmim w=81.6u l=81.6u
+xsumcap9 sumcap 0 cap_cmim w=81.6u l=81.6u
 
 .control
 set num_threads=1
 set wr_singlescale
 unset wr_vecnames
-save v(vc) v(vddh) v(xmaster.vcraw) v(xmaster.va) v(xmaster.sum) i(vbase) i(vunit) i(vint)
+save v(vc) v(vddh) v(xmaster.vcraw) v(xmaster.va) v(xmaster.sum) i(vbase) i(vunit) i(vint) i(vsumcap)
 save @n.xmaster.xrep2.xm.nsg13_hv_nmos[ids] @n.xmaster.xrep4.xm.nsg13_hv_nmos[ids]
 save @n.xmaster.xamp.xsrc.nsg13_hv_pmos[vdss] @n.xmaster.xamp.xdrv.nsg13_hv_nmos[vdss]
 tran 10n 80u 0 50n uic
@@ -70,7 +81,7 @@ let chain1 = @n.xmaster.xrep2.xm.nsg13_hv_nmos[ids]
 let chain2 = @n.xmaster.xrep4.xm.nsg13_hv_nmos[ids]
 let source_sat = @n.xmaster.xamp.xsrc.nsg13_hv_pmos[vdss]
 let driver_sat = @n.xmaster.xamp.xdrv.nsg13_hv_nmos[vdss]
-wrdata master_vc.txt v(vc) v(vddh) v(xmaster.vcraw) v(xmaster.va) v(xmaster.sum) chain1 chain2 source_sat driver_sat i(vbase) i(vunit) i(vint)
+wrdata master_vc.txt v(vc) v(vddh) v(xmaster.vcraw) v(xmaster.va) v(xmaster.sum) chain1 chain2 source_sat driver_sat i(vbase) i(vunit) i(vint) i(vsumcap)
 .endc
 
 .end

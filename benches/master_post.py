@@ -20,8 +20,10 @@ TONE_HZ = 200e3
 TONE_START_S = 60e-6
 WINDOW_PERIODS = 12
 RAMP_SLOPE = 0.5e6
+SETTLE_SPAN_S = 3e-6
+SETTLE_PCT = 0.15
 COLUMNS = ["time", "vc", "vddh", "vcraw", "va", "sum", "chain1", "chain2",
-           "source_sat", "driver_sat", "base_current", "unit_current", "int_current"]
+           "source_sat", "driver_sat", "base_current", "unit_current", "int_current", "sum_current"]
 
 
 def load(path):
@@ -133,11 +135,12 @@ def capacitance(record, column):
     return value
 
 
-def tracking_pct(record, end, cx, cint):
+def tracking_pct(record, end, cx, cint, csum):
     """Resistance that the loop sets its replica to against 1/(f C_X), in percent, signed.
 
     The bank's mean current is the replica's plus what C_int still returns to the summing
-    node, so the figure holds before the loop's slow tail has died out."""
+    node, less what still charges the summing node's own capacitor while the references
+    settle, so the figure holds before the slow tails have died out."""
     mask = window(record, end)
     time = record["time"][mask]
     across = mean(time, record["va"][mask] - record["sum"][mask])
@@ -148,16 +151,20 @@ def tracking_pct(record, end, cx, cint):
     # integrator current from the change of the cycle means over the window
     first = time <= time[0] + PERIOD_S
     last = time >= time[-1] - PERIOD_S
-    swing = record["vcraw"][mask] - record["sum"][mask]
-    slope = (mean(time[last], swing[last]) - mean(time[first], swing[first])) / (
-        (WINDOW_PERIODS - 1) * PERIOD_S)
-    bank = replica + cint * slope
+    def slope(signal):
+        return (mean(time[last], signal[last]) - mean(time[first], signal[first])) / (
+            (WINDOW_PERIODS - 1) * PERIOD_S)
+
+    integrator = cint * slope(record["vcraw"][mask] - record["sum"][mask])
+    summing = csum * slope(record["sum"][mask])
+    bank = replica + integrator - summing
 
     target = 1.0 / (CLOCK_HZ * cx)
     settled = across / bank
     print(f"  replica {across / replica / 1e3:.3f} kOhm now, {settled / 1e3:.3f} kOhm settled, "
           f"against 1/(f C_X) {target / 1e3:.3f} kOhm; {across * 1e3:.2f} mV across, "
-          f"C_int current {1e9 * cint * slope:+.2f} nA of {1e6 * replica:.3f} uA", flush=True)
+          f"C_int current {1e9 * integrator:+.2f} nA and summing node {1e9 * summing:+.2f} nA "
+          f"of {1e6 * replica:.3f} uA", flush=True)
     return 100.0 * (settled / target - 1.0)
 
 
@@ -173,14 +180,22 @@ def figures(record):
     base = capacitance(record, "base_current")
     unit = capacitance(record, "unit_current")
     cint = capacitance(record, "int_current")
-    print(f"C_X {base * 1e12:.4f} pF at code 0, unit {unit * 1e15:.2f} fF, C_int {cint * 1e12:.3f} pF",
-          flush=True)
+    csum = capacitance(record, "sum_current")
+    print(f"C_X {base * 1e12:.4f} pF at code 0, unit {unit * 1e15:.2f} fF, C_int {cint * 1e12:.3f} pF, "
+          f"summing node {csum * 1e12:.2f} pF", flush=True)
 
-    # tracking at each code
+    # tracking at each code, which must have stopped moving over the segment's last 3 us
     errors = []
     for code, end in ends.items():
-        error = tracking_pct(record, end, base + code * unit, cint)
-        print(f"code {code}: tracking {error:+.3f} %", flush=True)
+        cx = base + code * unit
+        earlier = tracking_pct(record, end - SETTLE_SPAN_S, cx, cint, csum)
+        error = tracking_pct(record, end, cx, cint, csum)
+        drift = error - earlier
+        print(f"code {code}: tracking {error:+.3f} %, {drift:+.3f} % over the last "
+              f"{SETTLE_SPAN_S * 1e6:.0f} us", flush=True)
+        if abs(drift) > SETTLE_PCT:
+            raise MeasureError(f"code {code} has not settled: tracking moved {drift:+.3f} % "
+                               f"in the last {SETTLE_SPAN_S * 1e6:.0f} us, more than {SETTLE_PCT} %")
         errors.append(abs(error))
 
     # margin of vcraw to the rails with each output device's saturation voltage

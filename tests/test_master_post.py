@@ -17,6 +17,7 @@ CX0 = 4.332e-12
 UNIT = 23.6e-15
 ACROSS = 0.3
 CINT = 10e-12
+CSUM = 100e-12
 
 
 def synthetic(errors=(0.0, 0.0, 0.0), ripple=0.0, step=1e-9, tau=1e-6, rail_gain=0.001):
@@ -32,6 +33,7 @@ def synthetic(errors=(0.0, 0.0, 0.0), ripple=0.0, step=1e-9, tau=1e-6, rail_gain
     record["base_current"][:] = -CX0 * master_post.RAMP_SLOPE
     record["unit_current"][:] = -UNIT * master_post.RAMP_SLOPE
     record["int_current"][:] = -CINT * master_post.RAMP_SLOPE
+    record["sum_current"][:] = -CSUM * master_post.RAMP_SLOPE
 
     # replica current and vc at each code
     level = np.full_like(time, 1.8)
@@ -121,11 +123,11 @@ def test_current_still_charging_the_integrator_is_counted():
     record["chain1"][during] *= 0.98
     record["chain2"][during] *= 0.98
     end = master_post.STEP_16_S - 1e-9
-    assert master_post.tracking_pct(record, end, cx, CINT) == pytest.approx(0.0, abs=0.05)
+    assert master_post.tracking_pct(record, end, cx, CINT, CSUM) == pytest.approx(0.0, abs=0.05)
 
     # the same record without the integrator's share reads 2 % high
     record["vcraw"][during] -= slope * (time[during] - master_post.STEP_31_S)
-    assert master_post.tracking_pct(record, end, cx, CINT) == pytest.approx(2.04, abs=0.05)
+    assert master_post.tracking_pct(record, end, cx, CINT, CSUM) == pytest.approx(2.04, abs=0.05)
 
 
 def test_vcraw_that_does_not_settle_fails():
@@ -149,3 +151,48 @@ def test_rail_tone_follows_the_gain():
     loud = master_post.figures(synthetic(rail_gain=0.1))
     assert quiet["rail_clocked_db"] == pytest.approx(60.0, abs=0.5)
     assert loud["rail_clocked_db"] == pytest.approx(20.0, abs=0.2)
+
+
+def test_tracking_still_moving_at_the_end_of_a_segment_fails():
+    record = synthetic()
+    time = record["time"]
+    during = (time >= master_post.STEP_31_S - 5e-6) & (time < master_post.STEP_31_S)
+
+    # replica current that creeps 0.3 % over the last 5 us of code 0
+    creep = 1.0 + 0.003 * (time[during] - time[during][0]) / 5e-6
+    record["chain1"][during] *= creep
+    record["chain2"][during] *= creep
+    with pytest.raises(MeasureError, match="code 0 has not settled"):
+        master_post.figures(record)
+
+
+def test_slight_movement_within_the_settling_band_passes():
+    record = synthetic()
+    time = record["time"]
+    during = (time >= master_post.STEP_31_S - 5e-6) & (time < master_post.STEP_31_S)
+    creep = 1.0 + 0.0005 * (time[during] - time[during][0]) / 5e-6
+    record["chain1"][during] *= creep
+    record["chain2"][during] *= creep
+    assert master_post.figures(record)["tracking_pct"] < 0.1
+
+
+def test_current_still_charging_the_summing_node_is_counted():
+    record = synthetic()
+    time = record["time"]
+    during = (time >= master_post.STEP_31_S) & (time < master_post.STEP_16_S)
+    cx = CX0 + 31 * UNIT
+
+    # summing node still rising at 0.5 mV/us keeps 50 nA of the replica's current off the bank
+    bank = -2 * record["chain1"][during]
+    rise = 0.5e3 * (time[during] - master_post.STEP_31_S)
+    record["sum"][during] += rise
+    record["va"][during] += rise
+    record["vcraw"][during] += rise
+    record["chain1"][during] = -(bank[-1] + CSUM * 0.5e3) / 2
+    record["chain2"][during] = -(bank[-1] + CSUM * 0.5e3) / 2
+    end = master_post.STEP_16_S - 1e-9
+    assert master_post.tracking_pct(record, end, cx, CINT, CSUM) == pytest.approx(0.0, abs=0.02)
+
+    # without the summing node's share the replica reads low
+    share = 100 * CSUM * 0.5e3 / (bank[-1] + CSUM * 0.5e3)
+    assert master_post.tracking_pct(record, end, cx, CINT, 0.0) == pytest.approx(-share, rel=0.05)
