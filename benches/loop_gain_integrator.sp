@@ -30,7 +30,16 @@ xlgi_avgret lgi_vdd lgi_vref 0 rppd w=1u l=620u b=0
 * integrator as in the master
 xlgi_amp lgi_out lgi_sum lgi_vref lgi_ib lgi_vdd lgi_vddh 0 master_amp
 xlgi_cint lgi_sum lgi_raw cap_cmim w=81.6u l=81.6u
-xlgi_csum 0 lgi_sum 0 0 sg13_lv_nmos w=40u l=10u m=20 as=8p ad=8p ps=41u pd=41u
+xlgi_csum0 lgi_sum 0 cap_cmim w=81.6u l=81.6u
+xlgi_csum1 lgi_sum 0 cap_cmim w=81.6u l=81.6u
+xlgi_csum2 lgi_sum 0 cap_cmim w=81.6u l=81.6u
+xlgi_csum3 lgi_sum 0 cap_cmim w=81.6u l=81.6u
+xlgi_csum4 lgi_sum 0 cap_cmim w=81.6u l=81.6u
+xlgi_csum5 lgi_sum 0 cap_cmim w=81.6u l=81.6u
+xlgi_csum6 lgi_sum 0 cap_cmim w=81.6u l=81.6u
+xlgi_csum7 lgi_sum 0 cap_cmim w=81.6u l=81.6u
+xlgi_csum8 lgi_sum 0 cap_cmim w=81.6u l=81.6u
+xlgi_csum9 lgi_sum 0 cap_cmim w=81.6u l=81.6u
 xlgi_wsum lgi_sum 0 cparasitic c=30f
 xlgi_wraw lgi_raw 0 cparasitic c=30f
 

@@ -2,14 +2,14 @@ Master loop trim steps
 
 * supplies through 1 Ohm onto 200 pF of decoupling
 * Ramped from zero with uic, because the clock generator's cross-coupled gates leave the
-* operating point without a solution. From 55 us vddh carries a 100 mVpp tone at 200 kHz,
+* operating point without a solution. From 58 us vddh carries a 100 mVpp tone at 200 kHz,
 * which the post script follows to vc. It starts after codes 0 and 31, so their margins
 * see the corner's own rail.
 vsupply vdd_source 0 pwl(0 0 100n {vdd})
 rsupply vdd_source vdd 1
 csupply vdd 0 200p
 vsupplyh vddh_ramp 0 pwl(0 0 100n {vddh})
-vtone vddh_source vddh_ramp sin(0 50m 200k 55u 0 0)
+vtone vddh_source vddh_ramp sin(0 50m 200k 58u 0 0)
 rsupplyh vddh_source vddh 1
 csupplyh vddh 0 200p
 ibias vdd ib 10u
@@ -21,12 +21,12 @@ vclock clock_source 0 pulse(0 {vdd} 10n 1n 1n 155.25n 312.5n)
 rclock clock_source clk 1k
 xclock clk ph1 ph1b ph2 ph2b vdd 0 clock_gen
 
-* trim word: code 0, then 31 at 30 us, then 16 at 55 us
-vtrim0 trim0_source 0 pwl(0 0 30u 0 30.001u {vdd} 55u {vdd} 55.001u 0)
-vtrim1 trim1_source 0 pwl(0 0 30u 0 30.001u {vdd} 55u {vdd} 55.001u 0)
-vtrim2 trim2_source 0 pwl(0 0 30u 0 30.001u {vdd} 55u {vdd} 55.001u 0)
-vtrim3 trim3_source 0 pwl(0 0 30u 0 30.001u {vdd} 55u {vdd} 55.001u 0)
-vtrim4 trim4_source 0 pwl(0 0 30u 0 30.001u {vdd} 80u {vdd})
+* trim word: code 0, then 31 at 36 us, then 16 at 58 us
+vtrim0 trim0_source 0 pwl(0 0 36u 0 36.001u {vdd} 58u {vdd} 58.001u 0)
+vtrim1 trim1_source 0 pwl(0 0 36u 0 36.001u {vdd} 58u {vdd} 58.001u 0)
+vtrim2 trim2_source 0 pwl(0 0 36u 0 36.001u {vdd} 58u {vdd} 58.001u 0)
+vtrim3 trim3_source 0 pwl(0 0 36u 0 36.001u {vdd} 58u {vdd} 58.001u 0)
+vtrim4 trim4_source 0 pwl(0 0 36u 0 36.001u {vdd} 80u {vdd})
 rtrim0 trim0_source trim0 1k
 rtrim1 trim1_source trim1 1k
 rtrim2 trim2_source trim2 1k

@@ -12,13 +12,14 @@ from tuned_lowpass.measure import MeasureError, crossing_time, overshoot_pct, wo
 
 CLOCK_HZ = 3.2e6
 PERIOD_S = 1.0 / CLOCK_HZ
-STEP_31_S = 30e-6
-STEP_16_S = 55e-6
+STEP_31_S = 36e-6
+STEP_16_S = 58e-6
 END_S = 80e-6
 SETTLED_SLOPE = 1e2
 TONE_HZ = 200e3
-TONE_START_S = 60e-6
+TONE_START_S = 63e-6
 WINDOW_PERIODS = 12
+TONE_PERIODS = 16
 RAMP_SLOPE = 0.5e6
 SETTLE_SPAN_S = 3e-6
 SETTLE_PCT = 0.15
@@ -141,22 +142,25 @@ def tracking_pct(record, end, cx, cint, csum):
     The bank's mean current is the replica's plus what C_int still returns to the summing
     node, less what still charges the summing node's own capacitor while the references
     settle, so the figure holds before the slow tails have died out."""
-    mask = window(record, end)
+    mask = window(record, end, 2 * TONE_PERIODS)
     time = record["time"][mask]
     across = mean(time, record["va"][mask] - record["sum"][mask])
     replica = abs(mean(time, record["chain1"][mask] + record["chain2"][mask]))
     if replica < 1e-9:
         raise MeasureError(f"no replica current before {end * 1e6:.2f} us")
 
-    # integrator current from the change of the cycle means over the window
-    first = time <= time[0] + PERIOD_S
-    last = time >= time[-1] - PERIOD_S
-    def slope(signal):
-        return (mean(time[last], signal[last]) - mean(time[first], signal[first])) / (
-            (WINDOW_PERIODS - 1) * PERIOD_S)
+    # currents still charging C_int and the summing node, from the means of the window's halves
+    # Each half is one period of the vddh tone, so the tone drops out of both.
+    middle = end - TONE_PERIODS * PERIOD_S
+    first, second = time <= middle, time >= middle
 
-    integrator = cint * slope(record["vcraw"][mask] - record["sum"][mask])
-    summing = csum * slope(record["sum"][mask])
+    def slope(signal):
+        signal = signal[mask]
+        return (mean(time[second], signal[second]) - mean(time[first], signal[first])) / (
+            TONE_PERIODS * PERIOD_S)
+
+    integrator = cint * slope(record["vcraw"] - record["sum"])
+    summing = csum * slope(record["sum"])
     bank = replica + integrator - summing
 
     target = 1.0 / (CLOCK_HZ * cx)

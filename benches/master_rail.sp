@@ -29,7 +29,16 @@ xrr_avgret rr_vdd rr_vref 0 rppd w=1u l=620u b=0
 * integrator as in the master
 xrr_amp rr_raw rr_sum rr_vref rr_ib rr_vdd rr_vddh 0 master_amp
 xrr_cint rr_sum rr_raw cap_cmim w=81.6u l=81.6u
-xrr_csum 0 rr_sum 0 0 sg13_lv_nmos w=40u l=10u m=20 as=8p ad=8p ps=41u pd=41u
+xrr_csum0 rr_sum 0 cap_cmim w=81.6u l=81.6u
+xrr_csum1 rr_sum 0 cap_cmim w=81.6u l=81.6u
+xrr_csum2 rr_sum 0 cap_cmim w=81.6u l=81.6u
+xrr_csum3 rr_sum 0 cap_cmim w=81.6u l=81.6u
+xrr_csum4 rr_sum 0 cap_cmim w=81.6u l=81.6u
+xrr_csum5 rr_sum 0 cap_cmim w=81.6u l=81.6u
+xrr_csum6 rr_sum 0 cap_cmim w=81.6u l=81.6u
+xrr_csum7 rr_sum 0 cap_cmim w=81.6u l=81.6u
+xrr_csum8 rr_sum 0 cap_cmim w=81.6u l=81.6u
+xrr_csum9 rr_sum 0 cap_cmim w=81.6u l=81.6u
 xrr_wsum rr_sum 0 cparasitic c=30f
 xrr_wraw rr_raw 0 cparasitic c=30f
 

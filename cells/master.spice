@@ -26,7 +26,7 @@ xh1p vsample ph1b vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 xch1 vsample vss cap_cmim w=36.5u l=36.5u ; 2 pF, settles within phase 1
 xh2n vheld ph2 vsample vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xh2p vheld ph2b vsample vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xch2 vss vheld vss vss sg13_lv_nmos w=40u l=10u m=2 as=8p ad=8p ps=41u pd=41u ; 9 pF, so the held level moves 0.2 of a step a clock
+xch2 vheld vss cap_cmim w=77.5u l=77.5u ; 9 pF, so the held level moves 0.2 of a step a clock
 xwsample vsample vss cparasitic c=10f
 xwheld vheld vss cparasitic c=10f
 
@@ -35,9 +35,18 @@ xamp vcraw sum vheld ib vdd vddh vss master_amp
 xcint sum vcraw cap_cmim w=81.6u l=81.6u ; 10 pF, loop time constant near 2 us at typical; bottom plate on the driven side
 * The SC charge packet lands on this capacitor first, so the summing node dips about
 * 15 mV and the output stage never slews. It is referred to vss, because a capacitor to
-* vddh put the rail on the virtual ground. The lv NMOS is inverted at the summing node's
-* 0.4 to 0.45 V and gives 4.0 to 4.7 pF a device over the corners in an AC run.
-xcsum vss sum vss vss sg13_lv_nmos w=40u l=10u m=20 as=8p ad=8p ps=41u pd=41u ; gate on sum, channel at vss
+* vddh put the rail on the virtual ground. MIM capacitors hold it, because an lv MOS
+* capacitor leaked 148 nA at fast, 85 C, 2.9 % of the replica's current.
+xcsum0 sum vss cap_cmim w=81.6u l=81.6u ; 10 pF, ten give 100 pF
+xcsum1 sum vss cap_cmim w=81.6u l=81.6u ; 10 pF, ten give 100 pF
+xcsum2 sum vss cap_cmim w=81.6u l=81.6u ; 10 pF, ten give 100 pF
+xcsum3 sum vss cap_cmim w=81.6u l=81.6u ; 10 pF, ten give 100 pF
+xcsum4 sum vss cap_cmim w=81.6u l=81.6u ; 10 pF, ten give 100 pF
+xcsum5 sum vss cap_cmim w=81.6u l=81.6u ; 10 pF, ten give 100 pF
+xcsum6 sum vss cap_cmim w=81.6u l=81.6u ; 10 pF, ten give 100 pF
+xcsum7 sum vss cap_cmim w=81.6u l=81.6u ; 10 pF, ten give 100 pF
+xcsum8 sum vss cap_cmim w=81.6u l=81.6u ; 10 pF, ten give 100 pF
+xcsum9 sum vss cap_cmim w=81.6u l=81.6u ; 10 pF, ten give 100 pF
 xwsum sum vss cparasitic c=30f
 xwraw vcraw vss cparasitic c=30f
 

@@ -2,11 +2,15 @@
 .subckt master_sc sum va vref ph1 ph1b ph2 ph2b trim0 trim1 trim2 trim3 trim4 vdd vss
 
 * phase switches
-* Transmission gates, because va and vref sit mid-supply; 4 um keeps 5 pF settled to 1e-6 in a phase
-xs1n left ph1 va vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; left plate to va
-xs1p left ph1b va vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u ; twice the nmos for the weaker hole mobility
-xs2n left ph2 vref vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; left plate to vref
-xs2p left ph2b vref vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u ; twice the nmos
+* Transmission gates, because va and vref sit mid-supply. At slow, -40 C the nmos passing va is
+* near threshold and 4 um left the left plate millivolts short, so its gates are three times
+* that, in fingers of 6 um, because single fingers over 12 um are modelled with a far lower gm
+* per um. The right plate's gates stay at 4 um, because their channel charge lands on the
+* summing node and sets the replica low.
+xs1n left ph1 va vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; left plate to va
+xs1p left ph1b va vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=4.08p ad=4.08p ps=25.36u pd=25.36u ; twice the nmos for the weaker hole mobility
+xs2n left ph2 vref vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; left plate to vref
+xs2p left ph2b vref vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=4.08p ad=4.08p ps=25.36u pd=25.36u ; twice the nmos
 xs3n right ph1 vref vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; right plate to vref
 xs3p right ph1b vref vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u ; twice the nmos
 xs4n right ph2 sum vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; right plate to the summing node
@@ -37,8 +41,8 @@ xc1_1 right bit1 cap_cmim w=3.915u l=3.915u
 
 * trim bit 2
 xinv2 trimb2 trim2 vdd vss sg13g2_inv_1 ; kit cell for the complement
-xt2n bit2 trim2 left vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; selected bit follows the left plate
-xt2p bit2 trimb2 left vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
+xt2n bit2 trim2 left vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice bit 1's for the bit's four units
+xt2p bit2 trimb2 left vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos
 xr2n bit2 trimb2 vref vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; idle bit held at vref moves no charge
 xr2p bit2 trim2 vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
 * 4 units of 23.6 fF, one LSB (0.5 % of C_X at code 16) each
@@ -49,8 +53,8 @@ xc2_3 right bit2 cap_cmim w=3.915u l=3.915u
 
 * trim bit 3
 xinv3 trimb3 trim3 vdd vss sg13g2_inv_1 ; kit cell for the complement
-xt3n bit3 trim3 left vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; selected bit follows the left plate
-xt3p bit3 trimb3 left vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
+xt3n bit3 trim3 left vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; four times bit 1's for the bit's eight units
+xt3p bit3 trimb3 left vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the nmos
 xr3n bit3 trimb3 vref vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; idle bit held at vref moves no charge
 xr3p bit3 trim3 vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
 * 8 units of 23.6 fF, one LSB (0.5 % of C_X at code 16) each
@@ -65,8 +69,8 @@ xc3_7 right bit3 cap_cmim w=3.915u l=3.915u
 
 * trim bit 4
 xinv4 trimb4 trim4 vdd vss sg13g2_inv_1 ; kit cell for the complement
-xt4n bit4 trim4 left vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; selected bit follows the left plate
-xt4p bit4 trimb4 left vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
+xt4n bit4 trim4 left vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; eight times bit 1's for the bit's sixteen units
+xt4p bit4 trimb4 left vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u ; twice the nmos
 xr4n bit4 trimb4 vref vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; idle bit held at vref moves no charge
 xr4p bit4 trim4 vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the nmos
 * 16 units of 23.6 fF, one LSB (0.5 % of C_X at code 16) each

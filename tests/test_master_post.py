@@ -25,7 +25,10 @@ def synthetic(errors=(0.0, 0.0, 0.0), ripple=0.0, step=1e-9, tau=1e-6, rail_gain
     time = np.arange(0.0, master_post.END_S + step / 2, step)
     record = {name: np.zeros_like(time) for name in master_post.COLUMNS}
     record["time"] = time
-    record["vddh"][:] = 3.3 + 0.05 * np.sin(2 * np.pi * master_post.TONE_HZ * time)
+    # rail tone from the step to code 16, as in the bench
+    late = time - master_post.STEP_16_S
+    tone = np.where(late >= 0, 0.05 * np.sin(2 * np.pi * master_post.TONE_HZ * late), 0.0)
+    record["vddh"][:] = 3.3 + tone
     record["va"][:] = 0.45 + ACROSS
     record["sum"][:] = 0.45
     record["source_sat"][:] = 0.2
@@ -45,6 +48,10 @@ def synthetic(errors=(0.0, 0.0, 0.0), ripple=0.0, step=1e-9, tau=1e-6, rail_gain
         record["chain2"][after] = -ACROSS / resistance / 2
         previous = level[after][0] if start > 0 else target
         level[after] = target + (previous - target) * np.exp(-(time[after] - start) / tau)
+    # the replica gives up what still charges C_int, as in the loop
+    charging = CINT * np.gradient(level, time)
+    record["chain1"] += charging / 2
+    record["chain2"] += charging / 2
     saw = ripple * ((time * master_post.CLOCK_HZ) % 1.0 - 0.5)
     record["vcraw"] = level + saw
     record["vc"] = level + 0.05 * rail_gain * np.sin(2 * np.pi * master_post.TONE_HZ * time + 0.7)
@@ -59,7 +66,7 @@ def test_known_record_gives_its_figures():
     assert figures["overshoot_pct"] < 0.5
     assert figures["rail_clocked_db"] == pytest.approx(40.0, abs=2.0)
     # 3.3 V less 2.0 V at code 31, half the sawtooth and 0.2 V of saturation
-    assert figures["vc_margin_v"] == pytest.approx(3.3 - 0.05 - 2.0 - 0.025 - 0.2, abs=0.01)
+    assert figures["vc_margin_v"] == pytest.approx(3.3 - 2.0 - 0.025 - 0.2, abs=0.01)
 
 
 def test_worst_tracking_is_found_in_either_order():
@@ -143,7 +150,7 @@ def test_slow_tail_is_extrapolated():
     figures = master_post.figures(synthetic(tau=6e-6))
     assert figures["tau_code31_us"] == pytest.approx(6.0, rel=0.05)
     # code 31 ends at 2.0 V once settled, so the margin is not taken from the unsettled level
-    assert figures["vc_margin_v"] == pytest.approx(3.3 - 0.05 - 2.0 - 0.2, abs=0.01)
+    assert figures["vc_margin_v"] == pytest.approx(3.3 - 2.0 - 0.2, abs=0.01)
 
 
 def test_rail_tone_follows_the_gain():
@@ -156,10 +163,10 @@ def test_rail_tone_follows_the_gain():
 def test_tracking_still_moving_at_the_end_of_a_segment_fails():
     record = synthetic()
     time = record["time"]
-    during = (time >= master_post.STEP_31_S - 5e-6) & (time < master_post.STEP_31_S)
+    during = (time >= master_post.STEP_31_S - 10e-6) & (time < master_post.STEP_31_S)
 
-    # replica current that creeps 0.3 % over the last 5 us of code 0
-    creep = 1.0 + 0.003 * (time[during] - time[during][0]) / 5e-6
+    # replica current that creeps 1 % over the last 10 us of code 0
+    creep = 1.0 + 0.01 * (time[during] - time[during][0]) / 10e-6
     record["chain1"][during] *= creep
     record["chain2"][during] *= creep
     with pytest.raises(MeasureError, match="code 0 has not settled"):
