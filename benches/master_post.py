@@ -256,7 +256,6 @@ def figures(record):
         print(f"code 31: tail time constant {tail_tau * 1e6:.2f} us", flush=True)
         tau = max(tau, tail_tau)
 
-    # tau_code31_us has no row: it misses the 6 us planned for slow, 85 C, code 31
     return {
         "tracking_pct": worst(errors, "max"),
         "vc_margin_v": worst(margins, "min"),

@@ -73,8 +73,23 @@ Sampled reference for the integrator
    phases, where the sawtooths sit away from their means, while the replica sees the means. The
    integrator's reference is therefore vref sampled at the end of phase 1 onto 2 pF and passed
    on in phase 2, so the loop balances the same samples that the bank works on. The
-   summing-node capacitor is 20 lv NMOS devices to vss, which keeps the tuning rail off the
-   virtual ground.
+   summing-node capacitor is 100 pF of MIM to vss, which keeps the tuning rail off the virtual
+   ground.
+
+No thin oxide on the master's capacitors
+   lv MOS capacitors leak through the gate oxide at fast, 85 C (148 nA from the summing node,
+   2.9 % of the replica's current), so the master holds its nodes on MIM and va on an hv NMOS.
+   The kit's thick-oxide varactor would take a quarter of the area, but 409 repeated cells made
+   the master bench seven times slower. The MIM capacitors (209 pF) take about 140,000 um2 and
+   the hv NMOS about 26,000 um2, against about 24,000 um2 for the lv capacitors they replace.
+   The references' divider legs are 15, 16.5 and 15 kOhm (about 27 uA), so the references settle
+   within the 36 us that the bench gives code 0.
+
+Left plate's gates only are wide
+   The left plate's transmission gates pass va, where the nmos is near threshold at slow, -40 C,
+   so they are 12 and 24 um in fingers of 6 um. The right plate's gates stay at 4 and 8 um,
+   because their channel charge lands on the summing node and set the replica 1.1 % low at slow,
+   -40 C when they were widened too.
 
 Clock generator with RC delays
    The non-overlap of the two phases is set by rppd and cap_cmim RC sections between kit gates

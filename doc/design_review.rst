@@ -147,8 +147,9 @@ otherwise; a cover marked *pending* is listed in ``signoff/pending``.
      - The bank sampled vref at its sawtooth minimum and the summing node above its mean, while
        the amplifier held the means equal. The amplifier now takes vref sampled at the end of
        phase 1, and the summing-node capacitor goes to vss.
-     - ``master`` bench, row master_tracking: within 0.3 % at tt, missed at slow, -40 C (2.8 %)
-       and fast, 85 C (1.5 %), *pending*
+     - ``master`` bench, row master_tracking: within 0.42 % at tt, slow and fast and at -40 and
+       85 C (schematic), once the thin-oxide capacitors and the right plate's wide gates were
+       removed
    * - F2
      - 23 pF from the summing node to vddh gave a gain near 1 from vddh to vc at 40 to 100 kHz.
      - serious

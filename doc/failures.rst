@@ -184,5 +184,30 @@ Silent wrong values in the benches
 Gate-oxide leakage in the master's capacitors
    The lv NMOS capacitors on the master's summing node and held reference leak through the gate
    oxide, 148 nA and 15 nA at fast, 85 C in operating-point runs on the schematic, which set the
-   replica 1.5 % low there. MIM capacitors in their place met the tracking row at fast in a branch
-   run, but need about 70,000 um2 and left code 0 unsettled at slow, so the fix is not merged yet.
+   replica 1.5 % low there. The references' lv capacitors leaked 2.3 and 0.65 uA. The summing
+   node, the held reference and vref now take MIM capacitors and va an hv NMOS, and fast, 85 C
+   reads 0.14 %.
+
+Thick-oxide varactors too slow to simulate
+   The kit's sg13_hv_svaricap gives 0.68 to 0.79 pF in 138 um2 and does not leak, but m= on it is
+   dropped silently, and 409 repeated cells made the master bench seven times slower per
+   timepoint (136 s against 19 s for 8 us). MIM and an hv NMOS are used instead.
+
+Weak vref capacitor at slow, -40 C
+   An hv PMOS from vref to vdd gives only 42 pF at slow, -40 C, because vref sits 0.68 V below
+   vdd. The larger sawtooth set the replica 3.6 % low at every code. vref now takes 100 pF of MIM.
+
+Right plate's switch charge on the summing node
+   Widening all four transmission gates of the bank to 12 um set the replica 1.1 % low at slow,
+   -40 C and 0.45 % low at tt, because the right plate's channel charge lands on the summing
+   node. Only the left plate's gates are widened now.
+
+References still settling at code 0
+   With 30 kOhm legs and about 200 pF on each reference, the references settled with about
+   5.5 us after power-up, and code 0 still moved 0.4 % in its last 3 us at slow, -40 C. The legs
+   are halved and code 0 is held until 36 us.
+
+Tracking figure moved by the rail tone
+   At code 16 the vddh tone moved the slopes that the post script takes from single clock
+   periods, and the figure moved 0.19 % in 3 us at fast, 85 C. The slopes now come from two
+   windows of one tone period each.

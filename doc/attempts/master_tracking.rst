@@ -84,3 +84,58 @@ Cause: most of the error that grows with the code comes from the left plate itse
 settling time grows with C_X, and only a third from the bits' gates.
 
 Next: as in attempt 3, bottom-plate sampling first, then wider left-plate gates.
+
+Attempt 5
+---------
+
+Run: ``signoff sim signoff/tuned_lowpass.toml master --corner C`` at slow, fast and tt, each at
+its bare corner, -40 C and 85 C, schematic. Scratch runs of the same deck at slow, -40 C and fast,
+85 C located the causes below.
+
+Changes:
+
+- Every thin-oxide MOS capacitor is gone. The summing node takes ten 10 pF MIM capacitors, the
+  held reference one 9 pF MIM capacitor, vref ten 10 pF MIM capacitors, and va an hv NMOS
+  (m=64, 78 to 108 pF over the corners).
+- The left plate's transmission gates are three times wider, in fingers of 6 um. The right
+  plate's gates stay at 4 and 8 um. The trim bits' select gates scale with the bit (bit 4 eight
+  times bit 0's).
+- The reference divider's legs are 15, 16.5 and 15 kOhm instead of 30, 66 and 30 kOhm, which
+  keeps the loaded ratio and halves the references' settling time. The divider now draws about
+  27 uA instead of 13 uA.
+- The bench holds code 0 until 36 us and code 31 until 58 us. The post script counts the current
+  that still charges the summing node, takes its slopes from two windows of one vddh tone period
+  each, and fails a code whose figure moves by more than 0.15 % over its last 3 us.
+
+Result: within 1 % at every point. Worst of codes 0, 31 and 16:
+
+=================  =================  =================  =================
+Point              Tracking (%)       Sawtooth (mV)      Time constant (us)
+=================  =================  =================  =================
+tt, 25 C           0.196              37.4               1.15
+tt, -40 C          0.323              42.5               0.86
+tt, 85 C           0.075              32.9               1.58
+slow, -40 C        0.307              26.7               1.18
+slow, 85 C         0.223              22.5               2.28
+fast, -40 C        0.419              65.5               0.65
+fast, 85 C         0.135              48.8               1.13
+=================  =================  =================  =================
+
+Every code reads low. At tt, -40 C codes 0, 31 and 16 read -0.32, -0.31 and -0.31 %, and at
+fast, -40 C -0.42, -0.40 and -0.40 %. Every code's figure moved by 0.015 % or less over its last
+3 us at tt. vc_margin is 0.333 V at slow, 85 C, against 0.3 V, and the sawtooth at fast, -40 C is
+65.5 mV against 70 mV. Each run took 169 to 193 CPU-seconds. master_rail at tt gives 79.3 to
+81.4 dB and loop_gain at tt 70.0 degrees for the integrator (schematic).
+
+Causes found on the way:
+
+- With only thin-oxide capacitors replaced by an hv PMOS to vdd on vref, the slow, -40 C
+  corner read -3.6 % at every code. The PMOS gave 42 pF there, and the bank samples the
+  plates' difference at the ends of the phases while vref, va and the summing node are still
+  ramping. MIM on vref moved it to -1.1 %.
+- The remaining -1.1 % followed the right plate's gates. At 12 um their channel charge lands on
+  the summing node, so the bank removes more charge than C_X (va - vref). Back at 4 um, slow,
+  -40 C reads +0.25 and -0.05 % at codes 31 and 16.
+- Doubling va's capacitor made slow, -40 C worse (-1.55 %), so va's sawtooth is not the cause.
+- With the 30 kOhm legs the references settled with about 5.5 us, and code 0 still moved 0.4 %
+  in its last 3 us at slow, -40 C.
