@@ -139,3 +139,9 @@ Causes found on the way:
 - Doubling va's capacitor made slow, -40 C worse (-1.55 %), so va's sawtooth is not the cause.
 - With the 30 kOhm legs the references settled with about 5.5 us, and code 0 still moved 0.4 %
   in its last 3 us at slow, -40 C.
+- Half the summing node's MIM (50 pF) in a scratch run at fast, -40 C read -1.7 % at every code
+  and a 132 mV sawtooth, so the 100 pF stays.
+
+The startup bench, which includes the master, settles in 19.2 us at tt and 11.8 us at slow
+(schematic, row startup). The calibration, model and drift benches were not rerun with this
+master, so the divider's extra 14 uA is not yet in the supply_current figure.
