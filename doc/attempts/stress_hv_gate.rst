@@ -27,3 +27,7 @@ of vddh, while xb2's gate sits at vdd (0 V) and vcraw is held low.
 Next: bias xb2's gate from a vddh-derived level rather than from vdd, and keep pbias from
 floating to the rail while vdd is absent, without taking output swing from vcraw (vc_margin
 is 0.34 V against 0.3 V at slow, 85 C).
+
+After the master's capacitors were changed to MIM and an hv NMOS, the same run at fast gave 3.419 V
+at xb2 and 3.416 V at xsrc with vddh first, and 3.318 V across the output sink xdrv with vdd
+first, where vcraw rails high during the lock while the first stage's output sits low.
