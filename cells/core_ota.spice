@@ -37,9 +37,12 @@ xm9 ctail ib vss vss sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21
 * sensed side drives the diode that sets the input-stage loads
 xma pb cms ctail vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=20.7u pd=12.8u
 xmr pr vcm ctail vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=20.7u pd=12.8u
-* half the width of m3 and m4 for 5 uA against 10 uA
-xmd pb pb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xme pr pr vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 5 uA against 10 uA in m3 and m4
+* 1.84u rather than half of m3's 4u, because m3 and m4 run at a lower Vds than the diode and the
+* tail sits above its reference's Vds. At 2u the outputs sat 7.2 mV above vcm at tt, 5.7 at slow
+* and 11.0 at fast, and the detectors then saw the output's common mode against the tap's.
+xmd pb pb vdd vdd sg13_lv_pmos w=1.84u l=2u ng=1 as=0.626p ad=0.626p ps=4.36u pd=4.36u
+xme pr pr vdd vdd sg13_lv_pmos w=1.84u l=2u ng=1 as=0.626p ad=0.626p ps=4.36u pd=4.36u
 
 * wire loads
 xcw1 outp vss cparasitic c=20f

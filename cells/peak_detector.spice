@@ -26,9 +26,11 @@ xchn vmax vss cap_cmim w=36.5u l=36.5u
 xchp vmin vss cap_cmim w=36.5u l=36.5u
 
 * reset switches
-* small, to keep their junction leakage far below the bleed at 85 C
-xmrn vmax rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrp vmin rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Thick-oxide devices, because off lv switches leak 0.6 nA (NMOS 0.5u/0.13u) and 2.7 nA (PMOS
+* 1u/0.13u) at fast, 85 C against the 0.1 nA bleed, and the hold nodes then drooped by up to 1.6 mV/us.
+* These leak about 10 pA there and still reset 2 pF within a clock at slow.
+xmrn vmax rst vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrp vmin rstb vdd vdd sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bias diode and power-down
 * reference diode for 10 uA at 1 uA/square
