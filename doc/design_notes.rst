@@ -110,7 +110,8 @@ Two-stage comparator preamplifier
 
 Detector bleed
    The detectors bleed about 0.1 nA into 2 pF hold capacitors from identical 0.15u/30u devices,
-   and the PMOS follower's bulk is tied to vdd.
+   and the PMOS follower's bulk is tied to vdd. The reset switches are thick-oxide devices,
+   because off lv switches leak several times the bleed at fast, 85 C.
 
 Latch sized for its unstored offset
    Offset storage removes the preamplifiers' offsets but not the strobed latch's, which reaches

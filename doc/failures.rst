@@ -141,6 +141,32 @@ Comparator operating point
    failed at slow with mismatch. Storage is now held closed whenever the comparator is not
    comparing.
 
+Detector reset switches leaking at fast
+   The off lv reset switches leaked 0.6 nA (NMOS) and 2.7 nA (PMOS) into the hold nodes at ff,
+   85 C, six to twenty-seven times the bleed, so the minima drooped by up to 1.6 mV/us and each
+   reading followed the time since its last crest. The reset switches are now thick-oxide
+   devices that leak about 10 pA there. Longer lv devices were no cure, because the long-channel
+   lv NMOS has the lower Vth and leaks more.
+
+Output common mode against the tap's
+   The core's outputs sat 7.2 mV (tt) to 11.0 mV (fast) above vcm while the tap sat at vcm, and
+   the detectors, whose NMOS and PMOS followers read a common-mode shift at different gains, kept
+   part of it in the compared difference. The input-stage loads run at a lower Vds than the
+   common-mode diode that mirrors into them, and the tail above its reference's Vds. The diodes
+   (xmd, xme) were narrowed from 2u to 1.84u, which brings the outputs within 1.3 mV of vcm at
+   every corner.
+
+PMOS follower well tied to its source
+   Tying the min detector's PMOS well to vmin to match the NMOS's gain made the fast error worse
+   (0.84 % and then 1.53 % against 0.24 % without it). The low gain of the minima came from the
+   leakage above, not the body effect, and with the well tied a common-mode shift reaches the
+   minima at a gain near 1 against the maxima's near 0.8. The well stays on vdd.
+
+Detection bench stopped at iref
+   The bench's operating point failed at slow, and once its supply-ramp form also stopped on
+   'timestep too small' at the iref pin. The bench starts from a supply ramp with uic and puts
+   200 fF of pin wire load on iref.
+
 Calibration model
 -----------------
 
