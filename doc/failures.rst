@@ -156,6 +156,12 @@ Output common mode against the tap's
    (xmd, xme) were narrowed from 2u to 1.84u, which brings the outputs within 1.3 mV of vcm at
    every corner.
 
+Common-mode loop margin after centring
+   With the common-mode pair balanced, opamp2's common-mode loop crossed higher and its phase
+   margin fell from 57.9 to 55.7 degrees at fast and from 56.8 to 54.7 degrees at fast, -40 C.
+   The sense bypass capacitors in core_cmsense were widened from 8.2u to 10u sides (100 to
+   150 fF), which gives 59.0 and 58.3 degrees.
+
 PMOS follower well tied to its source
    Tying the min detector's PMOS well to vmin to match the NMOS's gain made the fast error worse
    (0.84 % and then 1.53 % against 0.24 % without it). The low gain of the minima came from the
