@@ -136,6 +136,19 @@ over 30 draws, sigma 0.12 mV).
      - -0.2 to -0.4 mV
      - 5.1 min
 
+A control run at fast with the thick-oxide reset switches but the core's old common-mode
+diodes gave 0.413 % (output mean 10.1 mV above the tap's), so both changes are needed there.
+
+The whole-circuit calibration (``calibration`` bench, schematic) ended at code 15 and
+201.03 kHz at tt (13.3 CPU-minutes) and at code 24 and 204.11 kHz at fast (13.8 CPU-minutes),
+against code 19 and 195.09 kHz at fast before. Centring the output common mode also moved the
+slave's DC gain. In the calibration's AC deck at fast and vc = 2.1099 V the DC gain fell from
+1.013 to 0.995, while the response at 200 kHz stayed at 0.716. The tone comparison holds the
+response at 200 kHz against the tap, so it now ends about 1.9 % higher in f-3dB, and the tap
+ratio, which was chosen with the old gain, should be reviewed. The AC-found vc levels in this
+bench date from the old gain too, so its nominal point now sits near 203.8 kHz at fast rather
+than 200 kHz, still inside its sweep.
+
 What remains is mostly the followers' shape error. A subthreshold follower charging its hold
 capacitor reads a log-sum-exp of its input with a scale of n UT (26 to 40 mV) rather than its
 peak, so a sine crest and a staircase top of equal height read differently, and the reading

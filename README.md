@@ -35,6 +35,12 @@ to the calibrated levels of the present branches and the drift bench's master lo
 longer try, so those rows' next figures will differ from the ones shown. Rows that are not met
 are listed in `signoff/pending` with their reasons.
 
+Since that run the detection bench starts from a supply ramp and runs its three vc points as
+three bits of the search, the detectors' reset switches are thick-oxide devices, and the core's
+output common mode is centred on vcm. The detection rows are met at tt, slow and fast on the
+schematic in single-corner runs (`signoff sim`), with the figures in
+`doc/attempts/detection_error.rst`; the table below still shows the older run.
+
 The calibrations ended at code 23 (tt), 26 (slow) and 27 (fast), with vc at 2.090, 2.042 and
 2.122 V after calibration; `make calibrate` prints the same code and vc at tt.
 
