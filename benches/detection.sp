@@ -19,10 +19,11 @@ xbias iref cal_en vcm ib_op1 ib_op2 ib_master ib_dac ib_pk1 ib_pk2 ib_cmp vdd 0 
 .param b1 = {lead*clk} b2 = {(lead+bit)*clk} b3 = {(lead+2*bit)*clk}
 
 * control voltage through the ripple filter
-* The clocked master is not run here. vc is set to the level that puts the slave at 200 kHz
-* in an AC run at each corner, then stepped down and up for the second and third bits, as the
-* trim word changes at the start of a bit. Steps of 50 mV at slow and 60 mV elsewhere move the
-* corner by 8 to 10 %.
+* The clocked master is not run here. vc sits near the tone's balance, then steps down and up
+* for the second and third bits, as the trim word changes at the start of a bit. Steps of 50 mV
+* at slow and 60 mV elsewhere move the corner by 7 to 10 %.
+* The levels put the slave at 200 kHz in AC runs before the core's output common mode was
+* centred. Centring moved the DC gain but not the response at 200 kHz, which the tone compares.
 .param vc_cal = {vddh < 3.15 ? 2.0265 : (vddh < 3.45 ? 2.0726 : 2.1099)}
 .param vc_step = {vddh < 3.15 ? 0.05 : 0.06}
 vvc vc_src 0 PWL(0 {vc_cal} {b2} {vc_cal} {b2+edge} {vc_cal-vc_step}
