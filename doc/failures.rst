@@ -173,6 +173,12 @@ Detection bench stopped at iref
    'timestep too small' at the iref pin. The bench starts from a supply ramp with uic and puts
    200 fF of pin wire load on iref.
 
+Model tone run without an operating point at slow
+   After the detectors' reset switches and the core's common-mode diodes changed, the model's
+   tone run at slow ran out of DC iterations at ib1 (timestep too small, also behind a transient
+   operating point), so the calibration bench stopped after its circuit run. Either change alone
+   was enough to fail it. The deck now allows 1000 DC iterations (itl1), with which it converges.
+
 Calibration model
 -----------------
 
