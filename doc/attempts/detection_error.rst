@@ -141,7 +141,8 @@ diodes gave 0.413 % (output mean 10.1 mV above the tap's), so both changes are n
 
 The whole-circuit calibration (``calibration`` bench, schematic) ended at code 15 and
 201.03 kHz at tt (13.3 CPU-minutes) and at code 24 and 204.11 kHz at fast (13.8 CPU-minutes),
-against code 19 and 195.09 kHz at fast before. Centring the output common mode also moved the
+against code 19 and 195.09 kHz at fast before. At slow it ended at code 16 and 200.53 kHz, with
+the model within 0.02 %. Centring the output common mode also moved the
 slave's DC gain. In the calibration's AC deck at fast and vc = 2.1099 V the DC gain fell from
 1.013 to 0.995, while the response at 200 kHz stayed at 0.716. The tone comparison holds the
 response at 200 kHz against the tap, so it now ends about 1.9 % higher in f-3dB, and the tap
