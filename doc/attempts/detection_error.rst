@@ -156,3 +156,19 @@ peak, so a sine crest and a staircase top of equal height read differently, and 
 bends with the output's amplitude. The same log-sum-exp applied to the tt and fast waveforms
 gives 0.24 to 0.36 % with this bench's referral, about what the circuit shows. Only a larger
 tone or a detector with gain would cut it further.
+
+Attempt 7
+---------
+
+Run: the clean-clone CI of commit ddf5a8c, with lpf_core's extraction and the master's MIM
+capacitors, then ``signoff sim -j 1 signoff/tuned_lowpass.toml detection --corner slow`` after
+the bench's iref pin load was raised from 200 fF to 1 pF.
+
+Result: in the CI the tt and fast rows were met, and the slow run stopped on 'timestep too small'
+at iref at 140.6 us. With 1 pF on iref the slow run completed and read 0.385 % against 0.3 %
+(sweep 10.1 and 8.5 %, gain 0.753), where the schematic with the earlier master had read 0.250 %.
+
+Cause: not traced. The extraction and the master's change both moved since the schematic run,
+and the remaining error is of the size that the followers' soft-peak reading predicts.
+
+Next: the row stays listed with this figure.
