@@ -107,30 +107,14 @@ save outp outn slave_p slave_n vc
 * secant steps on ln(f3 / target) from the middle of the range, which converge in a few AC runs
 * The search's vectors are made before the first AC, in the constant plot, so every later plot sees them.
 let target = {target_hz:g}
-let vprev = {(VC_LOW + VC_HIGH) / 2:.4f}
+let vprev = 0
 let gprev = 0
-let vnow = 0
+let vnow = {(VC_LOW + VC_HIGH) / 2:.4f}
 let gnow = 0
 let vnext = 0
 let vc_search = 0
 let converged = 0
 let step = 0
-alter vraw = vprev
-ac dec 40 10k 1meg
-let hdb = db(v(outp) - v(outn)) - db(v(slave_p) - v(slave_n))
-let f3 = -1
-meas ac g0 find hdb at=10k
-let level = g0 - 3.0103
-meas ac f3 when hdb=level
-if f3 < 0
-  echo "search failed: no -3 dB point at vc = $&vprev"
-  quit 1
-end
-let gprev = ln(f3 / target)
-let vnow = vprev - {FIRST_STEP_V}
-if gprev < 0
-  let vnow = vprev + {FIRST_STEP_V}
-end
 while step < {SEARCH_STEPS}
   alter vraw = vnow
   ac dec 40 10k 1meg
@@ -148,7 +132,13 @@ while step < {SEARCH_STEPS}
     let converged = 1
     break
   end
-  let vnext = vnow - gnow * (vnow - vprev) / (gnow - gprev)
+
+  * a fixed first step towards the target, then secant steps
+  if step = 0
+    let vnext = vnow - {FIRST_STEP_V} * gnow / abs(gnow)
+  else
+    let vnext = vnow - gnow * (vnow - vprev) / (gnow - gprev)
+  end
   if vnext < {VC_LOW}
     let vnext = {VC_LOW}
   end
