@@ -165,10 +165,11 @@ capacitors, then ``signoff sim -j 1 signoff/tuned_lowpass.toml detection --corne
 the bench's iref pin load was raised from 200 fF to 1 pF.
 
 Result: in the CI the tt and fast rows were met, and the slow run stopped on 'timestep too small'
-at iref at 140.6 us. With 1 pF on iref the slow run completed and read 0.385 % against 0.3 %
-(sweep 10.1 and 8.5 %, gain 0.753), where the schematic with the earlier master had read 0.250 %.
+at iref at 140.6 us. With 1 pF on iref the slow run completed: 0.253 % (sweep 9.9 and 8.2 %,
+gain 0.753) on the present layout. A first slow run on a GDS drawn before the core's
+common-mode diodes were narrowed read 0.385 %, so the row depends on that change at slow too.
 
-Cause: not traced. The extraction and the master's change both moved since the schematic run,
-and the remaining error is of the size that the followers' soft-peak reading predicts.
+Cause: the iref pin had only the reference diode's gate and junction capacitance behind an
+ideal current source.
 
-Next: the row stays listed with this figure.
+Next: the rows are met at every corner; the margin is about 0.05 %.

@@ -32,8 +32,8 @@ with an empty HOME. lpf_core ran as its capacitance-only extraction in every ben
 estimated wire loads); model and logic rows say so. That run ended SIGNOFF FAIL, because at the
 slow corner the whole-circuit calibration and the detection bench stopped on 'timestep too small'
 at the iref pin (at 5.9 us and 140.6 us), so the rows of those two benches have no value there.
-Their runs at tt and fast gave values. The benches now drive iref into 1 pF of pin capacitance,
-and the single-corner runs made after that change are in `signoff/pending`. Rows that are not
+Their runs at tt and fast gave values. The benches now drive iref into 1 pF of pin capacitance. After that change the
+detection bench at slow completed and met its rows (0.253 %, `signoff sim -j 1`, extraction). Rows that are not
 met are listed in `signoff/pending` with their reasons.
 
 The calibrations ended at code 15 with vc at 2.068 V and 201.94 kHz (tt), and at code 16 with vc
