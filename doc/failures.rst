@@ -287,3 +287,9 @@ Full vddh across the level shifter's gates
    vss, against the 3.3 V rating. The shifter is now cascoded, with gates at vddh/3 and 2 vddh/3
    from a 600 kOhm string, and its worst pair is 2.65 V in the stress bench at fast (schematic,
    signoff sim stress --corner fast).
+
+Timestep too small at the iref pin
+   In the clean-clone CI of ddf5a8c the slow corner's calibration and detection runs stopped on
+   'timestep too small' at iref, at 5.9 us and 140.6 us, where the pin had only the reference
+   diode behind the bench's current source. The benches now drive iref into 1 pF of pin
+   capacitance, and the slow detection run completes.
