@@ -33,7 +33,8 @@ estimated wire loads); model and logic rows say so. That run ended SIGNOFF FAIL,
 slow corner the whole-circuit calibration and the detection bench stopped on 'timestep too small'
 at the iref pin (at 5.9 us and 140.6 us), so the rows of those two benches have no value there.
 Their runs at tt and fast gave values. The benches now drive iref into 1 pF of pin capacitance. After that change the
-detection bench at slow completed and met its rows (0.253 %, `signoff sim -j 1`, extraction). Rows that are not
+detection bench at slow completed and met its rows (0.253 %, `signoff sim -j 1`, extraction), while
+the slow calibration still stops at 5.90 us, now at node inp, so its rows are listed. Rows that are not
 met are listed in `signoff/pending` with their reasons.
 
 The calibrations ended at code 15 with vc at 2.068 V and 201.94 kHz (tt), and at code 16 with vc
