@@ -292,4 +292,5 @@ Timestep too small at the iref pin
    In the clean-clone CI of ddf5a8c the slow corner's calibration and detection runs stopped on
    'timestep too small' at iref, at 5.9 us and 140.6 us, where the pin had only the reference
    diode behind the bench's current source. The benches now drive iref into 1 pF of pin
-   capacitance, and the slow detection run completes.
+   capacitance, and the slow detection run completes. The slow calibration still stops at
+   5.90 us, now at node inp, and is not mended yet.
