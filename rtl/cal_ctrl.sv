@@ -22,6 +22,12 @@ module cal_ctrl (
     localparam int LOCK_CLOCKS = 160;
     localparam int BIT_CLOCKS = 164;
 
+    // Hand-overs of the slave's inputs between the DAC and the signal pins
+    // An unpowered DAC sits near vss, so the mux takes it only after its common mode has
+    // settled, and returns the slave to the signal before the DAC powers down.
+    localparam int HANDOVER_CLOCKS = 16;
+    localparam int HANDBACK_CLOCKS = 16;
+
     // Phase boundaries inside one bit, in clocks from the trial code
     localparam int TAP_RESET = 42;
     localparam int STORE = 44;
@@ -40,6 +46,8 @@ module cal_ctrl (
     logic [1:0] select_sync;
     logic [4:0] external_word [2];
     logic       running;
+    logic       dac_ready;
+    logic [4:0] handback;
 
     // Synchronise the reset release
     always_ff @(posedge clk or negedge rst_n) begin
@@ -113,6 +121,14 @@ module cal_ctrl (
     end
 
     assign running = (state != DONE) && !external;
+    assign dac_ready = !(state == LOCK && count < HANDOVER_CLOCKS);
+
+    // Keep the calibration blocks powered for a while after the search
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)     handback <= '0;
+        else if (running && dac_ready) handback <= 5'(HANDBACK_CLOCKS);
+        else if (handback != 0) handback <= handback - 1'b1;
+    end
 
     // Tone sequencer, 16 steps a period
     always_ff @(posedge clk or negedge reset_n) begin
@@ -137,8 +153,8 @@ module cal_ctrl (
         end else begin
             trim      <= code;
             cal_done  <= !running;
-            cal_en    <= running;
-            sel_dac   <= running;
+            cal_en    <= running || handback != 0;
+            sel_dac   <= running && dac_ready;
             // Cells on steer up in the first half period and down in the second
             dac_up    <= (running && !step[3]) ? level(step) : 4'b0000;
             dac_down  <= (running && step[3]) ? level(step) : 4'b0000;

@@ -5,6 +5,8 @@ module cal_ctrl_tb;
 
     localparam real PERIOD = 312.5;
     localparam int SEARCH_CLOCKS = 160 + 5 * 164;
+    localparam int HANDOVER_CLOCKS = 16;
+    localparam int HANDBACK_CLOCKS = 16;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -108,13 +110,39 @@ module cal_ctrl_tb;
             end
     endtask
 
+    // The mux returns to the signal at once, and the DAC stays on for the hand-back
+    task automatic check_handback();
+        int powered = 0;
+        check(!sel_dac, "mux still on the DAC when the search ended");
+        while (cal_en && powered < HANDBACK_CLOCKS + 5) begin
+            @(posedge clk);
+            #1 powered++;
+            check(!sel_dac, "mux back on the DAC during the hand-back");
+        end
+        check(powered >= HANDBACK_CLOCKS - 1 && powered <= HANDBACK_CLOCKS + 1,
+              $sformatf("DAC powered %0d clocks after the mux left it, want %0d", powered, HANDBACK_CLOCKS));
+    endtask
+
+    // The DAC runs before the mux hands it the slave
+    task automatic check_handover();
+        int powered = 0;
+        wait (cal_en);
+        #1;
+        while (!sel_dac && powered < HANDOVER_CLOCKS + 5) begin
+            @(posedge clk);
+            #1 powered++;
+        end
+        check(powered >= HANDOVER_CLOCKS - 1 && powered <= HANDOVER_CLOCKS + 1,
+              $sformatf("mux took the DAC %0d clocks after it powered up, want %0d", powered, HANDOVER_CLOCKS));
+    endtask
+
     task automatic run_search(input int wanted);
         int clocks = 0;
         target = wanted;
         power_up();
+        check_handover();
 
         // Lock with code 16
-        repeat (10) @(posedge clk);
         #1 check(trim == 5'd16, $sformatf("trim %0d during lock, want 16", trim));
         check(!cal_done, "cal_done during lock");
 
@@ -124,8 +152,7 @@ module cal_ctrl_tb;
             #1 clocks++;
         end
         check(cal_done, $sformatf("target %0d: cal_done never rose", wanted));
-        repeat (3) @(posedge clk);
-        #1;
+        check_handback();
         check(trim == wanted[4:0], $sformatf("target %0d: search ended at %0d", wanted, trim));
         check(!cal_en && !sel_dac && dac_up == 4'b0000 && dac_down == 4'b0000,
               "calibration blocks still on after the search");
@@ -180,9 +207,10 @@ module cal_ctrl_tb;
         repeat (500) @(posedge clk);
         trim_sel = 1'b1;
         trim_ext = 5'd29;
-        repeat (6) @(posedge clk);
+        repeat (3) @(posedge clk);
         #1;
-        check(cal_done && trim == 5'd29 && !cal_en, "trim_sel during the search did not hand over to trim_ext");
+        check(cal_done && trim == 5'd29 && !sel_dac, "trim_sel during the search did not hand over to trim_ext");
+        check_handback();
         trim_sel = 1'b0;
         repeat (600) @(posedge clk);
         #1;
