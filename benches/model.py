@@ -14,6 +14,10 @@ def main():
     result = model_runs.predict(env)
     print("trial codes " + " ".join(str(code) for code in result["trials"]), flush=True)
 
+    # vc's spread over the draws is printed for the split over the master's blocks; the row
+    # master_spread holds the replica's tracking error, which carries it into the slave's corner
+    print(f"vc16_mv = {result['vc16_v'] * 1e3:.2f}")
+    print(f"master_tracking_pct = {result['tracking_pct']:.4f}")
     print(f"raw_khz = {result['raw_hz'] / 1e3:.3f}")
     print(f"comparison_pct = {result['comparison'] * 100:.4f}")
     print(f"tone_pct = {result['tone'] * 100:.4f}")

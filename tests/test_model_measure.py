@@ -5,6 +5,7 @@ import math
 import pytest
 
 from tuned_lowpass.measure import MeasureError
+from tuned_lowpass import model_measure
 from tuned_lowpass.model_measure import settled_value
 
 
@@ -57,3 +58,16 @@ def test_settled_value_extends_a_damped_overshoot():
 def test_settled_value_fails_on_growing_alternation():
     with pytest.raises(MeasureError):
         settled_value(2.0, 2.1, 1.95, tolerance=1e-6)
+
+
+def test_tracking_is_signed_against_one_over_f_c():
+    # 66.3 kOhm against 1/(3.2 MHz x 4.71 pF) = 66.35 kOhm reads low by 0.07 %
+    assert model_measure.tracking_pct(66.3e3, 3.2e6, 4.71e-12) == pytest.approx(-0.0735, abs=1e-3)
+    assert model_measure.tracking_pct(2 * 66.35e3, 3.2e6, 4.71e-12) == pytest.approx(100.0, abs=0.1)
+    assert model_measure.tracking_pct(66.35e3 / 2, 3.2e6, 4.71e-12) == pytest.approx(-50.0, abs=0.1)
+
+
+@pytest.mark.parametrize("values", [(None, 3.2e6, 4.7e-12), (66e3, float("nan"), 4.7e-12), (66e3, 3.2e6, -4.7e-12)])
+def test_tracking_refuses_missing_or_garbled_input(values):
+    with pytest.raises(MeasureError):
+        model_measure.tracking_pct(*values)

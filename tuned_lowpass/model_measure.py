@@ -33,3 +33,13 @@ def settled_value(early, middle, late, tolerance):
     if ratio == 0 or abs(ratio) >= SETTLING_RATIO_MAX:
         raise MeasureError(f"steps {first:.3e} then {last:.3e} are not one settling exponential")
     return late + last * ratio / (1.0 - ratio)
+
+
+def tracking_pct(resistance, clock_hz, capacitance):
+    """Replica RESISTANCE against the switched capacitor's 1/(f C), in percent, signed."""
+    values = [resistance, clock_hz, capacitance]
+    if any(value is None for value in values):
+        raise MeasureError("missing input")
+    if not all(math.isfinite(float(value)) and float(value) > 0 for value in values):
+        raise MeasureError(f"resistance, clock and capacitance must be positive: {values}")
+    return 100.0 * (resistance * clock_hz * capacitance - 1.0)

@@ -18,6 +18,11 @@ STAIRCASE_FUNDAMENTAL = 0.9936
 MASTER_WINDOW_ENDS = (64, 80, 96)
 MASTER_AVERAGE_CLOCKS = 8
 MASTER_TOLERANCE_V = 2e-4
+MASTER_TOLERANCE_RELATIVE = 1e-4
+
+# The replica's current is the drain current of the device next to the summing node in each chain.
+REPLICA_CURRENTS = "@n.xmaster.xrep2.xm.nsg13_hv_nmos[ids] @n.xmaster.xrep4.xm.nsg13_hv_nmos[ids]"
+RAMP_SLOPE = 0.5e6
 
 # detector windows in clocks: reset, tap tracking, reset, output tracking
 RESET_CLOCKS = 2
@@ -66,15 +71,30 @@ def master_deck(env, code, window_ends=MASTER_WINDOW_ENDS):
         *[f"xgateq{index} vcm vcm vc 0 rmos_q" for index in range(2)],
         "xwire vc 0 cparasitic c=200f",
         "",
+        "* copies of the bank's base capacitor and one unit on a 0.5 V/us ramp, for C_X at this corner",
+        "vbase base 0 pulse(0 0.5 0 1u 1u 0 2u)",
+        "xbase base 0 cap_cmim w=53.69u l=53.69u",
+        "vunit unit 0 pulse(0 0.5 0 1u 1u 0 2u)",
+        "xunit unit 0 cap_cmim w=3.915u l=3.915u",
+        "",
         "* looser truncation tolerances, as in the whole-circuit run",
         ".option reltol=1e-3 trtol=50",
         "",
         ".control",
         "set num_threads=1",
-        "save v(vc)",
+        f"save v(vc) v(xmaster.va) v(xmaster.sum) i(vbase) i(vunit) {REPLICA_CURRENTS}",
         f"tran 20n {stop:.6e} 0 50n",
-        *[f"meas tran vc_window{index} avg v(vc) from={(end - MASTER_AVERAGE_CLOCKS) * CLOCK_S:.6e} "
-          f"to={end * CLOCK_S:.6e}" for index, end in enumerate(window_ends)],
+        "meas tran base_current avg i(vbase) from=0.2u to=0.8u",
+        "meas tran unit_current avg i(vunit) from=0.2u to=0.8u",
+        "let across = v(xmaster.va) - v(xmaster.sum)",
+        f"let replica = {' + '.join(REPLICA_CURRENTS.split())}",
+        *[line for index, end in enumerate(window_ends) for line in (
+            f"meas tran vc_window{index} avg v(vc) from={(end - MASTER_AVERAGE_CLOCKS) * CLOCK_S:.6e} "
+            f"to={end * CLOCK_S:.6e}",
+            f"meas tran across_window{index} avg across from={(end - MASTER_AVERAGE_CLOCKS) * CLOCK_S:.6e} "
+            f"to={end * CLOCK_S:.6e}",
+            f"meas tran replica_window{index} avg replica from={(end - MASTER_AVERAGE_CLOCKS) * CLOCK_S:.6e} "
+            f"to={end * CLOCK_S:.6e}")],
         ".endc",
         ".end",
         "",
@@ -82,12 +102,38 @@ def master_deck(env, code, window_ends=MASTER_WINDOW_ENDS):
     return "\n".join(lines)
 
 
-def master_vc(env, code, window_ends=MASTER_WINDOW_ENDS):
-    """Settled control voltage of the master at CODE, from averages ending at WINDOW_ENDS clocks."""
+def master_lock(env, code, window_ends=MASTER_WINDOW_ENDS):
+    """Settled control voltage of the master at CODE and its replica's tracking error in percent.
+
+    Both come from averages ending at WINDOW_ENDS clocks, extended to their settled values.
+    The tracking error is the replica's resistance against 1/(f C_X), with C_X from copies of
+    the bank's capacitors at the same corner.
+    """
     log = spice.run(master_deck(env, code, window_ends), f"model_master{code}", env["dir"])
-    windows = [spice.measured(log, f"vc_window{index}") for index in range(len(window_ends))]
+    count = len(window_ends)
+    windows = [spice.measured(log, f"vc_window{index}") for index in range(count)]
     print("master vc averages " + ", ".join(f"{value:.5f}" for value in windows) + " V", flush=True)
-    return model_measure.settled_value(*windows, tolerance=MASTER_TOLERANCE_V)
+    vc = model_measure.settled_value(*windows, tolerance=MASTER_TOLERANCE_V)
+
+    resistances = []
+    for index in range(count):
+        current = abs(spice.measured(log, f"replica_window{index}"))
+        if current < 1e-9:
+            raise measure.MeasureError(f"no replica current in window {index}")
+        resistances.append(spice.measured(log, f"across_window{index}") / current)
+    replica = model_measure.settled_value(*resistances, tolerance=MASTER_TOLERANCE_RELATIVE * resistances[-1])
+    cx = -(spice.measured(log, "base_current") + code * spice.measured(log, "unit_current")) / RAMP_SLOPE
+    if not cx > 0:
+        raise measure.MeasureError(f"C_X copies give {cx:.3e} F")
+    tracking = model_measure.tracking_pct(replica, CLOCK_HZ, cx)
+    print(f"replica {replica / 1e3:.3f} kOhm against 1/(f C_X) {1e-3 / (CLOCK_HZ * cx):.3f} kOhm, "
+          f"tracking {tracking:+.3f} %", flush=True)
+    return vc, tracking
+
+
+def master_vc(env, code, window_ends=MASTER_WINDOW_ENDS):
+    """Settled control voltage of the master at CODE."""
+    return master_lock(env, code, window_ends)[0]
 
 
 def _slave(vc):
@@ -252,7 +298,7 @@ def comparator_trip_v(env):
 
 def parameters(env):
     """Every model parameter from the block runs of the current corner and draw."""
-    vc = master_vc(env, model.CODE_START)
+    vc, tracking = master_lock(env, model.CODE_START)
     print(f"master at code {model.CODE_START}: vc = {vc:.4f} V", flush=True)
 
     raw_hz, at_tone = raw_corner(env, vc)
@@ -267,6 +313,7 @@ def parameters(env):
 
     return {
         "vc16_v": vc,
+        "tracking_pct": tracking,
         "raw_hz": raw_hz,
         "at_tone": at_tone,
         "tap_ratio": tap_ratio,
