@@ -163,8 +163,15 @@ class Mos:
             drawing.box("Cont", cx, y - 1.48, cx + 0.16, y - 1.32)
         drawing.box("Metal1", x + min(0, first - 0.05), y - 1.65, x + max(self.width, last + 0.05), y - 1.15, g)
 
-    def at(self, fraction):
-        return snap(self.x + 0.2 + fraction * (self.width - 0.4))
+    def at(self, fraction, terminal):
+        x = snap(self.x + 0.2 + fraction * (self.width - 0.4))
+        # Centre the drop on a strip of its own bar where its pad would leave a Metal1 notch
+        # beside that strip (M1.b), since the pad overhangs the bar by 0.05 um
+        for left in self.strips[terminal == "d"::2] if terminal != "g" else []:
+            centre = self.x + left + 0.08
+            if 0.28 < abs(x - centre) < 0.46:
+                return snap(centre)
+        return x
 
 
 class Channel:
@@ -319,9 +326,9 @@ def draw_opamp(drawing, x0, y0, ports, prefix):
     for row, channel in ((row1, chB), (row2, chC), (row3, chD)):
         for device in row.values():
             for terminal, fraction in (("g", 0.2), ("d", 0.5), ("s", 0.8)):
-                channel.drop(device.nets[terminal], device.at(fraction), device.bars[terminal])
+                channel.drop(device.nets[terminal], device.at(fraction, terminal), device.bars[terminal])
                 if device.width > 30:
-                    channel.drop(device.nets[terminal], device.at(fraction - 0.1), device.bars[terminal])
+                    channel.drop(device.nets[terminal], device.at(fraction - 0.1, terminal), device.bars[terminal])
 
     # Place the zero resistors outside the sense resistor segments
     rz, rs = OTA["rz1"], SENSE["rs1"]
@@ -401,17 +408,17 @@ def draw_branches(drawing, x0, y0):
         bottom, top = resistor(drawing, rx, resistor_y, sizes["r"]["w"], sizes["r"]["l"])
         if a is None:
             device.connect("vss", "vss", "vss")
-            channel.drop("vss", device.at(0.6), device.bars["s"])
-            channel.drop("vss", device.at(0.1), device.bars["d"])
-            channel.drop("vss", device.at(0.3), device.bars["g"])
+            channel.drop("vss", device.at(0.6, "s"), device.bars["s"])
+            channel.drop("vss", device.at(0.1, "d"), device.bars["d"])
+            channel.drop("vss", device.at(0.3, "g"), device.bars["g"])
             drops_up.append(("vss", top[0] - 0.4, top[1]))
             drops_up.append(("vss", bottom[0] + 0.4, bottom[1]))
         else:
             middle = f"{name}.m"
             device.connect(middle, b, "vc")
             drawing.box("Metal1", rx + 0.4, device.bars["s"], rx + sizes["r"]["w"] - 0.4, bottom[1], middle)
-            channel.drop(b, device.at(0.1), device.bars["d"])
-            channel.drop("vc", device.at(0.3), device.bars["g"])
+            channel.drop(b, device.at(0.1, "d"), device.bars["d"])
+            channel.drop("vc", device.at(0.3, "g"), device.bars["g"])
             drops_up.append((a, top[0], top[1]))
     right = xc + len(BRANCHES) * pitch
     drawing.pcell("ptap1", xc - 1.5, tap, w=f"{snap(right - xc):g}u", l="1u")
