@@ -17,7 +17,7 @@ Floorplan
 
 The two opamps sit at the left and right, with the R-MOSFET array between them. A horizontal
 routing channel runs above all three, and the slave capacitors are placed above it in two rows of
-eight units around a second channel. The block is 684 um by 269 um (184,000 um2, the lvs run's
+eight units around a second channel. The block is 474 um by 283 um (134,090 um2, the lvs run's
 ``lpf_core.area_um2``).
 
 Each opamp has three transistor rows, a row of poly resistors and a row of MIM capacitors:
@@ -43,12 +43,70 @@ bar above the active area, the odd ones by a bar below it and the gates by a con
 under that. A substrate tap runs under each
 NMOS row and a well tap above the PMOS row.
 
+Fingers
+-------
+
+Magic extracts every finger as a device of its own, and each one is evaluated at every timepoint
+of every bench that runs the extraction. The opamps' transistors therefore have the fewest fingers
+that keep each finger at most 10 um wide, the widest that the kit's lv model covers (its stated
+range is 0.15 to 10 um). Wider fingers are not used, because the model's width terms keep moving
+past that range. In an operating-point run of lone devices at tt and 25 C, a 20 um by 4 um NMOS
+diode at 10 uA needed 296 mV in 5 um fingers, 280 mV in 10 um fingers and 262 mV in one 20 um
+finger, and an 80 um by 0.5 um PMOS diode at 55 uA needed 768, 766 and 734 mV in 5, 10 and
+20 um fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W / L, um
+     - Fingers
+     - Finger width, um
+   * - mb, m9
+     - 20 / 4
+     - 2
+     - 10
+   * - m0
+     - 40 / 4
+     - 4
+     - 10
+   * - m1, m2
+     - 60 / 4
+     - 6, as two halves of 3
+     - 10
+   * - m7, m8
+     - 100 / 4
+     - 10
+     - 10
+   * - m5, m6
+     - 80 / 0.5
+     - 8
+     - 10
+   * - ma, mr
+     - 12 / 1
+     - 2
+     - 6
+   * - m3, m4
+     - 4 / 2
+     - 1
+     - 4
+   * - md, me
+     - 1.84 / 2
+     - 1
+     - 1.84
+
+Every device that mirrors ib has 10 um fingers, so its ratio to mb is a whole number of fingers.
+The junction areas in ``cells/core_ota.spice`` are those of the drawn strips and equal the sums
+that Magic extracts. The extraction (``signoff extract signoff/lpf_core.toml lpf_core``) holds
+138 MOS devices: 88 lv NMOS, 40 lv PMOS and 10 hv NMOS, two of which are the shorted dummies. The
+schematic has 38.
+
 Matching
 --------
 
-The input pair is drawn as four halves (w = 30 um, ng = 6 each) in the order m1a, m2a, m0, m2b,
+The input pair is drawn as four halves (w = 30 um, ng = 3 each) in the order m1a, m2a, m0, m2b,
 m1b, so both devices share one centroid with the tail source between them. LVS merges the halves
-back into the schematic's w = 60 um, ng = 12.
+back into the schematic's w = 60 um, ng = 6.
 
 The eight R-MOSFET branches stand in one row, mirror-symmetric about its centre:
 
@@ -99,6 +157,8 @@ Changes made for the layout
      - the extraction now gives the wiring, and LVS refuses the cparasitic elements
    * - Input pair drawn as two halves each
      - common centroid; the size is unchanged
+   * - Opamp devices in fingers of at most 10 um instead of 5 um
+     - fewer devices in the extraction; W and L are unchanged
    * - rs1 and rs2 drawn as ten 38.5 um rppd segments in series
      - an even count keeps both ends at the top; LVS merges them to 385 um
 
@@ -127,11 +187,10 @@ o1p instead of o1n. LVS must report unmatched nets.
 Results
 -------
 
-Each figure below comes from one ``signoff sim`` run of the named bench on
-``signoff/tuned_lowpass.toml`` (the THD rows also on ``signoff/lpf_core.toml``, with the same
-values). Extraction figures are from the GDS of the script at commit 75f7468, schematic figures
-are from the same schematics with ``--schematic``. The noise row is taken at 85 C at every corner,
-as the specification sets it.
+Each figure below comes from one ``signoff sim -j 1`` run of the named bench on
+``signoff/tuned_lowpass.toml``. Extraction figures are from the GDS of the script at commit
+a5f6fe0, and schematic figures are from the same schematics with ``--schematic``. The noise row
+is taken at 85 C at every corner, as the specification sets it.
 
 .. list-table::
    :header-rows: 1
@@ -145,94 +204,129 @@ as the specification sets it.
    * - THD, dB
      - thd
      - tt
-     - -76.92
-     - -76.90
+     - -78.99
+     - -79.01
      - -60
    * - THD, dB
      - thd
      - slow
-     - -70.35
-     - -70.31
+     - -72.12
+     - -72.08
      - -60
    * - THD, dB
      - thd
      - fast
-     - -80.16
-     - -80.24
+     - -80.94
+     - -81.07
      - -60
    * - THD at the lowest vc, dB
      - thd_lowest
      - fast, -40 C
-     - -60.66
-     - -60.64
+     - -61.66
+     - -61.65
      - -60
    * - Noise, uVrms
      - noise
      - tt, 85 C
-     - 73.87
-     - 73.81
+     - 73.45
+     - 73.41
      - 150
    * - Noise, uVrms
      - noise
      - slow, 85 C
-     - 73.43
-     - 73.38
+     - 72.98
+     - 72.93
      - 150
    * - Noise, uVrms
      - noise
      - fast, 85 C
-     - 74.56
-     - 74.50
+     - 74.15
+     - 74.10
      - 150
    * - Tone compression, %
      - compression
      - tt
-     - 0.2918
-     - 0.2917
+     - 0.2947
+     - 0.2944
      - 0.3
    * - Tone compression at the lowest vc, %
      - compression_lowest
      - fast, -40 C
-     - 0.0124
-     - 0.0132
+     - 0.0126
+     - 0.0131
      - 0.3
    * - Start-up settling, us
      - startup
      - tt
-     - 15.1
-     - 14.69
+     - 19.23
+     - 19.22
      - 50
    * - Calibrated -3 dB frequency, kHz
      - calibration
      - tt
-     - 199.40 (code 17)
-     - 199.28 (code 17)
+     - 201.68 (code 15)
+     - not run
      - 192 to 208
    * - Branch gain error, 3 sigma of 30 samples, %
      - gain
      - tt
-     - 2.55
-     - 2.50
+     - 2.03
+     - not run
      - 0.5
 
-The extraction costs CPU time because Magic writes one device a finger and adds 720 coupling
-capacitors. On one ngspice thread, a THD run took about 48 s against 9 to 14 s on the schematic, a
-noise run about 33 s against 6 to 9 s, the 30-sample gain run 917 s against 161 s, and the tt
-calibration 1373 s against 807 s.
+The loop-gain bench breaks the opamps' loops in a schematic copy of the core and searches vc on
+the extraction. At the same commit its least phase margins were 75.55 degrees for opamp1 and
+62.60 for opamp2 (fast), and 65.67 and 59.11 for their common-mode loops (fast), against 55.
 
-The extraction holds 3150 fF of wiring (the pex check's ``lpf_core.wiring_fF``), far more than the
-20 fF a node that the schematic estimated. Each summing node carries about 285 fF and each opamp
-output about 260 to 320 fF, mostly from the long tracks of the upper channel. The largest
-couplings between signal nets are s1p to s1n (89 fF), s2p to s2n (84 fF), o1p to o1n (74 fF),
-s1p to s2n (45 fF) and s1n to o1p (31 fF, against 12 fF for s1p to o1n). THD and noise move by
-less than 0.1 dB and 0.1 % with them, and the calibrated frequency by 0.12 kHz.
+Every bench that runs the extraction pays for its devices and its 708 coupling capacitors. The
+runs below were made at tt on one ngspice thread, with other runs sharing the machine. The 5 um
+fingers are the tree at commit c6317d8, whose extraction held 250 MOS devices (168 lv NMOS, 72 lv
+PMOS, 10 hv NMOS) and 720 coupling capacitors. THD figures are ngspice's own CPU time as the
+bench prints it, and the others are the user and system time of the whole ``signoff sim``.
 
-The THD at the lowest vc has about 0.6 dB of margin, on the schematic too. The README's table,
-from a whole-circuit run on an earlier revision, shows -61.28 dB.
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - 5 um fingers
+     - 10 um fingers
+     - Schematic
+   * - thd, ngspice only
+     - 26.7 s
+     - 16.0 s
+     - 5.0 s
+   * - loop_gain
+     - 50.6 s
+     - 38.2 s
+     - not run
+   * - noise
+     - not run
+     - 9.6 s
+     - 3.5 s
+   * - gain, 30 samples
+     - 452.7 s
+     - 290.0 s
+     - not run
+   * - calibration
+     - 1860.5 s
+     - 1158.9 s
+     - not run
+
+The thd and loop_gain pairs ran side by side. The two calibrations ran at different times, both
+among eight to ten other runs, and the earlier tree's took longer than the 22.6 CPU-minutes
+measured on commit ddf5a8c, so only their ratio (0.62) carries over to CI.
+
+The extraction holds 2807 fF of wiring (the pex check's ``lpf_core.wiring_fF``), far more than the
+20 fF a node that the schematic estimated. Each summing node carries about 250 fF and each opamp
+output about 245 to 290 fF, mostly from the long tracks of the upper channel. The largest couplings between signal nets are s2p to s2n (82 fF),
+s1p to s1n (79 fF), o1p to o1n (64 fF), s1p to s2n (46 fF) and s1n to o1p (23 fF, against 12 fF
+for s1p to o1n). THD moves by at most 0.13 dB with them and noise by less than 0.1 %.
+
+The THD at the lowest vc has about 1.7 dB of margin, on the schematic too.
 
 Not done
 --------
 
 Wire resistance is not extracted, and antenna and density rules are not run. The block has no
-LEF. The opamps are wide (about 250 um) because every row is one line of devices, and the upper
+LEF. Each opamp is about 128 um wide because every row is one line of devices, and the upper
 channel's tracks run across the whole block.

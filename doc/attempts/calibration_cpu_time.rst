@@ -73,3 +73,26 @@ so a clock without them keeps the timestep too long across the charge transfers 
 the charge error goes into vc.
 
 Next: the pulse clock stays. The target stays listed.
+
+
+Attempt 4
+---------
+
+Run: the whole tt calibration, one thread, on lpf_core's extraction with the core opamps'
+transistors in fingers of at most 10 um (commit a5f6fe0), against the same bench on the tree
+before that change (commit c6317d8, 5 um fingers). The 10 um limit is the widest finger that the
+kit's lv model covers.
+
+Result: the extraction fell from 250 to 138 MOS devices and from 720 to 708 coupling capacitors.
+The calibration took 1158.9 CPU-seconds (19.3 minutes) against 1860.5 (31.0 minutes), and ended
+at code 15 with vc at 2.0681 V and 201.68 kHz against 201.94 kHz. Both runs shared the machine
+with eight to ten other runs, which made the earlier tree's run slower than the 22.6 minutes
+measured at tt on commit ddf5a8c, so only the ratio (0.62) carries over. The 30-sample gain bench at tt took 290.0 against
+452.7 CPU-seconds.
+
+Cause: the cost per timepoint follows the devices evaluated, and the extraction still holds 100
+MOS devices more than the schematic's 38.
+
+Next: a tt calibration on a quiet machine. At the ratio measured here it would take about 14
+minutes against the 22.6 of ddf5a8c, but that is an estimate, so the target stays listed. Fingers
+wider than 10 um would leave the model's range.
