@@ -6,7 +6,7 @@ CORE_CONFIG := signoff/lpf_core.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all calibrate test unit logic layout picture signoff crossings clean
+.PHONY: all calibrate test unit logic layout picture signoff crossings master-spread clean
 
 all: test
 
@@ -44,6 +44,11 @@ signoff: layout
 # (about 110 CPU-minutes, 4 jobs at once); writes doc/crossings.rst
 crossings: layout
 	$(PYTHON) scripts/crossings.py --jobs 4
+
+# The master's tracking error and vc over 20 draws at tt, with the mismatch of one block at a time
+# (about 40 CPU-minutes, 2 jobs at once)
+master-spread:
+	signoff sim scripts/master_spread.toml master_split --corner tt --samples 20 -j 2
 
 clean:
 	rm -rf build spec
