@@ -91,6 +91,23 @@ Left plate's gates only are wide
    because their channel charge lands on the summing node and set the replica 1.1 % low at slow,
    -40 C when they were widened too.
 
+Long integrator input pair and mirror
+   The loop holds the replica at the integrator's input offset against the 0.33 V across it, so
+   each millivolt of offset moves the corner by about 0.3 %. ``make master-spread`` runs the
+   master at code 16 over 20 draws at tt with the mismatch of one block at a time (every other
+   kit device gets mm_ok=0) and prints vc and the replica's tracking error. Before the change the
+   whole master gave a tracking sigma of 2.32 % and vc a sigma of 17.3 mV. The amplifier's
+   4u/1u mirror gave 2.60 % and its 20u/1u input pair 0.84 %, while the references (0.03 %), the
+   bank (0.03 %), the sampling switches (0.06 %), the replica's devices (0.02 %) and the clock
+   generator (0.02 %) gave almost nothing. The mirror is now 8u/4u and the pair 40u/2u, with the
+   output sink at 12u/2u and the zero resistor at 20 kOhm for the integrator's phase margin.
+   After the change the master gave 0.71 % (vc 5.4 mV), the mirror 0.68 % and the pair 0.41 %.
+   These are schematic runs (``signoff sim scripts/master_spread.toml master_split --corner tt
+   --samples 20``, the second with MASTER_SPREAD_BLOCKS=all,amp_pair,amp_load). One draw of the
+   first run, with the clock generator's mismatch alone, stopped on 'timestep too small' at the
+   clock pin during the supply ramp and has no value. The model bench prints the same tracking
+   error for each of its 30 draws, and the row master_spread holds its sigma.
+
 Clock generator with RC delays
    The non-overlap of the two phases is set by rppd and cap_cmim RC sections between kit gates
    rather than by chains of delay cells. A first version with 36 delay cells met the 5 ns
