@@ -63,6 +63,12 @@ Summing-node slewing
    That capacitor went to vddh at first, which put rail disturbances on the virtual ground with
    a gain near 1 from vddh to vc between 40 and 100 kHz. It now goes to vss.
 
+Master's spread from the integrator's mirror
+   Over 30 model draws at tt the master's vc at code 16 had a sigma of 20.8 mV, which put 3.3 %
+   of spread on the raw corner against the 2.2 % that the bank can hold at 3 sigma. The
+   integrator's 4u/1u hv NMOS mirror gave most of it, the input pair the rest. Both are now
+   longer, and the tracking error's sigma fell from 2.3 % to 0.7 % (design notes, Master loop).
+
 Master replica set 6.5 % low
    The amplifier held the summing node's mean at the mean of vref, while the bank sampled vref
    at its sawtooth minimum and the summing node 11 mV above its mean at the end of phase 2, so
@@ -222,6 +228,12 @@ THD row judged on the schematic
    In lpf_core's own configuration, the opamp's subcells were listed as cells with no layout, so
    the THD row counted as met on their schematics although the flat extraction already holds
    them. They are now part of lpf_core's schematic, and only the bench's undrawn neighbours remain.
+
+Metal1 notch beside a drop's via pad
+   With 10 um fingers, a source drop of m6 landed 0.04 um beside a source strip's extension, and
+   DRC found an M1.b notch, because the 0.4 um via pad overhangs the 0.3 um strap bar by 0.05 um.
+   A drop that would land 0.28 to 0.46 um from a strip of its own bar is now centred on that
+   strip.
 
 Whole circuit
 -------------
