@@ -224,3 +224,67 @@ def test_settled_for_fails_at_a_mid_level():
     time = np.linspace(0.0, 1.0, 11)
     with pytest.raises(MeasureError):
         measure.settled_for(time, np.full(11, 0.6), 0.5, 1.2)
+
+
+# excursion and settling after an event
+
+def test_excursion_keeps_the_sign_of_the_larger_side():
+    time = np.linspace(0.0, 10e-6, 1001)
+    reference = np.full_like(time, 0.6)
+    dip = 0.6 - 0.3 * np.exp(-((time - 4e-6) / 0.2e-6) ** 2) + 0.1 * np.exp(-((time - 6e-6) / 0.2e-6) ** 2)
+    assert measure.excursion(time, dip, reference, 1e-6, 9e-6) == pytest.approx(-0.3, abs=1e-3)
+    rise = 1.2 - dip
+    assert measure.excursion(time, rise, reference, 1e-6, 9e-6) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_excursion_sees_only_its_window():
+    time = np.linspace(0.0, 10e-6, 1001)
+    signal = np.where(time < 2e-6, 0.5, 0.02)
+    assert measure.excursion(time, signal, np.zeros_like(time), 3e-6, 9e-6) == pytest.approx(0.02)
+
+
+def test_excursion_fails_outside_the_record():
+    time = np.linspace(0.0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.excursion(time, time, time, 0.5e-6, 2e-6)
+    with pytest.raises(MeasureError):
+        measure.excursion(time, time, [0.0, 1.0], 0.1e-6, 0.5e-6)
+
+
+def test_settle_after_an_event_counts_from_the_event():
+    time = np.linspace(0.0, 40e-6, 40001)
+    step = np.where(time < 10e-6, 0.0, 2e-3 * np.exp(-(time - 10e-6) / 1e-6))
+    # 2 mV decaying with 1 us to within 0.2 mV takes ln(10) us after the event
+    assert measure.settle_after(time, step, 10e-6, 30e-6, 0.2e-3) == pytest.approx(np.log(10) * 1e-6, rel=0.01)
+    assert measure.settle_after(time, -step, 10e-6, 30e-6, 0.2e-3) == pytest.approx(np.log(10) * 1e-6, rel=0.01)
+
+
+def test_settle_after_fails_when_still_moving():
+    time = np.linspace(0.0, 10e-6, 1001)
+    with pytest.raises(MeasureError):
+        measure.settle_after(time, time * 1e3, 2e-6, 9e-6, 1e-4)
+    with pytest.raises(MeasureError):
+        measure.settle_after(time, time, 2e-6, 20e-6, 1e-4)
+
+
+def test_period_mean_removes_the_tone_and_keeps_a_step():
+    time = np.linspace(0.0, 40e-6, 8001)
+    period = 5e-6
+    level = np.where(time < 20e-6, 0.0, 1e-3)
+    signal = level + 0.3e-3 * np.sin(2 * np.pi * 2 * time / period) + 0.2e-3 * np.cos(2 * np.pi * time / period)
+    centre, mean = measure.period_mean(time, signal, period)
+    assert centre[0] == pytest.approx(2.5e-6, abs=1e-8) and centre[-1] == pytest.approx(37.5e-6, abs=1e-8)
+    assert np.max(np.abs(mean[centre < 17e-6])) < 2e-6
+    assert np.max(np.abs(mean[centre > 23e-6] - 1e-3)) < 2e-6
+    # half a period after the step the mean has half of it
+    assert np.interp(20e-6, centre, mean) == pytest.approx(0.5e-3, abs=5e-6)
+
+
+def test_period_mean_fails_on_a_short_record_or_bad_period():
+    time = np.linspace(0.0, 4e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.period_mean(time, np.ones_like(time), 5e-6)
+    with pytest.raises(MeasureError):
+        measure.period_mean(time, np.ones_like(time), -1e-6)
+    with pytest.raises(MeasureError):
+        measure.period_mean(time, [1.0, 2.0], 1e-6)

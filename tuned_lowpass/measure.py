@@ -247,3 +247,46 @@ def settled_for(time, signal, edge, supply, band=0.1):
         return float(edge - time[0])
     last = outside[-1]
     return float(edge - time[last + 1])
+
+
+def excursion(time, signal, reference, start, stop):
+    """Deviation of SIGNAL from REFERENCE of largest magnitude between START and STOP, with its sign."""
+    time, signal, reference = _vectors(time, signal, reference)
+    _ascending(time, "time")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("window outside the record")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two points in the window")
+    deviation = (signal - reference)[inside]
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
+def settle_after(time, signal, event, end, tolerance):
+    """Time from EVENT until SIGNAL stays within TOLERANCE of its mean over the last tenth before END."""
+    time, signal = _vectors(time, signal)
+    _ascending(time, "time")
+    if not (time[0] <= event < end <= time[-1]):
+        raise MeasureError("window outside the record")
+    inside = (time >= event) & (time <= end)
+    settled = settle_time(time[inside], signal[inside], tolerance)
+    return max(0.0, settled - event)
+
+
+def period_mean(time, signal, period):
+    """Mean of SIGNAL over one PERIOD centred on each point that lies half a period inside the record."""
+    time, signal = _vectors(time, signal)
+    _ascending(time, "time")
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    if time[-1] - time[0] <= period:
+        raise MeasureError("record no longer than one period")
+
+    # differences of the running integral, trapezoids between the points
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (signal[1:] + signal[:-1]) * np.diff(time))))
+    centre = time[(time >= time[0] + 0.5 * period) & (time <= time[-1] - 0.5 * period)]
+    if len(centre) < 2:
+        raise MeasureError("fewer than two points half a period inside the record")
+    upper = np.interp(centre + 0.5 * period, time, integral)
+    lower = np.interp(centre - 0.5 * period, time, integral)
+    return centre, (upper - lower) / period

@@ -22,11 +22,25 @@ def _ramp(start_us):
     return f"0 0 {held}{start_us + 1:g}u"
 
 
+def _select(trim_sel, select_rise_us):
+    """Source of trim_sel: held low, held high, or raised at SELECT_RISE_US."""
+    if select_rise_us is None:
+        return "{vdd}" if trim_sel else "0"
+    if trim_sel or select_rise_us <= 0:
+        raise ValueError("trim_sel is raised at a positive time or held, not both")
+    return f"pwl(0 0 {select_rise_us:g}u 0 {select_rise_us + 0.01:g}u {{vdd}})"
+
+
 def transient_deck(env, logic, title, reset_release_us, stop_us, probes, data_file, trim_sel=False,
-                   vdd_start_us=0.0, vddh_start_us=0.0):
-    """Supply ramps, clock, reset release and ADC load around tuned_lowpass; writes PROBES to DATA_FILE."""
+                   vdd_start_us=0.0, vddh_start_us=0.0, select_rise_us=None, trim_word=0):
+    """Supply ramps, clock, reset release and ADC load around tuned_lowpass; writes PROBES to DATA_FILE.
+
+    trim_sel is held high with TRIM_SEL, or raised at SELECT_RISE_US; trim_ext carries TRIM_WORD.
+    """
     period = 1.0 / CLOCK_HZ
-    select = "{vdd}" if trim_sel else "0"
+    select = _select(trim_sel, select_rise_us)
+    if not 0 <= trim_word < 32:
+        raise ValueError(f"trim word {trim_word} outside 0 to 31")
     lines = [
         spice.deck_head(env, title),
         f".include {spice.ROOT / 'cells' / 'tuned_lowpass.spice'}",
@@ -43,7 +57,7 @@ def transient_deck(env, logic, title, reset_release_us, stop_us, probes, data_fi
         "rrst rst_source rst_n 1k",
         f"vsel sel_source 0 {select}",
         "rsel sel_source trim_sel 1k",
-        *[f"rext{index} trim_ext{index} 0 1k" for index in range(5)],
+        *[f"rext{index} trim_ext{index} {'vdd' if trim_word >> index & 1 else '0'} 1k" for index in range(5)],
         "",
         "* reference current, 10 uA, into the pin's pad and wire capacitance",
         "* Without the pin's capacitance the slow corner stopped on 'timestep too small' at iref.",

@@ -1,0 +1,43 @@
+"""Whole-circuit deck's control sources"""
+
+from pathlib import Path
+
+import pytest
+
+from tuned_lowpass import whole
+
+ENV = {"header": Path("header.spice"), "netlist": Path("cells.spice")}
+
+
+def deck(**options):
+    return whole.transient_deck(ENV, "cal_ctrl.vvp", "Test deck", 5.0, 36.0, "v(outp)", "out.txt", **options)
+
+
+def line(text, start):
+    found = [row for row in text.splitlines() if row.startswith(start)]
+    assert len(found) == 1
+    return found[0]
+
+
+def test_trim_sel_held_or_raised():
+    assert line(deck(), "vsel ") == "vsel sel_source 0 0"
+    assert line(deck(trim_sel=True), "vsel ") == "vsel sel_source 0 {vdd}"
+    assert line(deck(select_rise_us=25.0), "vsel ") == "vsel sel_source 0 pwl(0 0 25u 0 25.01u {vdd})"
+
+
+def test_trim_word_pulls_its_bits_up():
+    text = deck(trim_word=16)
+    assert line(text, "rext4 ") == "rext4 trim_ext4 vdd 1k"
+    assert all(line(text, f"rext{index} ") == f"rext{index} trim_ext{index} 0 1k" for index in range(4))
+    text = deck(trim_word=1)
+    assert line(text, "rext0 ") == "rext0 trim_ext0 vdd 1k"
+    assert line(text, "rext4 ") == "rext4 trim_ext4 0 1k"
+
+
+def test_bad_select_or_word_fails():
+    with pytest.raises(ValueError):
+        deck(trim_sel=True, select_rise_us=25.0)
+    with pytest.raises(ValueError):
+        deck(select_rise_us=0.0)
+    with pytest.raises(ValueError):
+        deck(trim_word=32)
