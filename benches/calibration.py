@@ -8,16 +8,16 @@ import numpy as np
 from tuned_lowpass import measure, model_runs, spice, whole
 
 RESET_RELEASE_US = 5.0
-STOP_US = 330.0
+STOP_US = 270.0
 CURRENT_WINDOW_US = 10.0
 PERIOD = 1.0 / whole.CLOCK_HZ
 
 # Clock counts from the first rising edge after the reset release: two synchroniser clocks,
-# 160 of lock, then 164 a bit. The logic samples each decision at the last clock of its bit
+# 128 of lock, then 132 a bit. The logic samples each decision at the last clock of its bit
 # and raises cal_done one clock after the last one.
 SYNC_CLOCKS = 2
-LOCK_CLOCKS = 160
-BIT_CLOCKS = 164
+LOCK_CLOCKS = 128
+BIT_CLOCKS = 132
 DECISION_CLOCKS = [SYNC_CLOCKS + LOCK_CLOCKS - 1 + BIT_CLOCKS * (index + 1) for index in range(5)]
 DONE_CLOCKS = DECISION_CLOCKS[-1] + 1
 

@@ -14,8 +14,8 @@ xbias iref cal_en vcm ib_op1 ib_op2 ib_master ib_dac ib_pk1 ib_pk2 ib_cmp vdd 0 
 * timing, in clocks of cal_ctrl at 3.2 MHz
 * The three vc points run as three successive bits of the search after one tone period of lock.
 * cal_ctrl registers its windows one clock after the count, so within a bit the tap reset starts
-* at clock 43, storage at 45, the output reset and select at 97, tracking at 99 and the latch at 163.
-.param clk = 312.5n edge = 1n lead = 16 bit = 164
+* at clock 11, storage at 13, the output reset and select at 65, tracking at 67 and the latch at 131.
+.param clk = 312.5n edge = 1n lead = 16 bit = 132
 .param b1 = {lead*clk} b2 = {(lead+bit)*clk} b3 = {(lead+2*bit)*clk}
 
 * control voltage through the ripple filter
@@ -32,7 +32,7 @@ xvcf vc_src vc 0 master_filter
 
 * tone steps
 * Cells 0 to k-1 are on at step k of 0 1 2 3 4 3 2 1, up in the first half period and down in
-* the second. A bit is 10.25 tone periods, so each bit's windows fall a quarter period later.
+* the second. A bit is 8.25 tone periods, so each bit's windows fall a quarter period later.
 .param hi = {vdd}
 vup0 up0_src 0 PULSE(0 {hi} {1*clk} {edge} {edge} {7*clk-edge} {16*clk})
 vup1 up1_src 0 PULSE(0 {hi} {2*clk} {edge} {edge} {5*clk-edge} {16*clk})
@@ -55,25 +55,25 @@ xbdn3 dn3 dn3_src vdd 0 sg13g2_buf_1
 * Reset and storage are held through the lock and ramp up with the supply.
 vrst rst_src 0 PWL(0 0 1u {hi}
 + {b1} {hi} {b1+edge} 0
-+ {b1+43*clk} 0 {b1+43*clk+edge} {hi} {b1+45*clk} {hi} {b1+45*clk+edge} 0
-+ {b1+97*clk} 0 {b1+97*clk+edge} {hi} {b1+99*clk} {hi} {b1+99*clk+edge} 0
-+ {b2+43*clk} 0 {b2+43*clk+edge} {hi} {b2+45*clk} {hi} {b2+45*clk+edge} 0
-+ {b2+97*clk} 0 {b2+97*clk+edge} {hi} {b2+99*clk} {hi} {b2+99*clk+edge} 0
-+ {b3+43*clk} 0 {b3+43*clk+edge} {hi} {b3+45*clk} {hi} {b3+45*clk+edge} 0
-+ {b3+97*clk} 0 {b3+97*clk+edge} {hi} {b3+99*clk} {hi} {b3+99*clk+edge} 0)
++ {b1+11*clk} 0 {b1+11*clk+edge} {hi} {b1+13*clk} {hi} {b1+13*clk+edge} 0
++ {b1+65*clk} 0 {b1+65*clk+edge} {hi} {b1+67*clk} {hi} {b1+67*clk+edge} 0
++ {b2+11*clk} 0 {b2+11*clk+edge} {hi} {b2+13*clk} {hi} {b2+13*clk+edge} 0
++ {b2+65*clk} 0 {b2+65*clk+edge} {hi} {b2+67*clk} {hi} {b2+67*clk+edge} 0
++ {b3+11*clk} 0 {b3+11*clk+edge} {hi} {b3+13*clk} {hi} {b3+13*clk+edge} 0
++ {b3+65*clk} 0 {b3+65*clk+edge} {hi} {b3+67*clk} {hi} {b3+67*clk+edge} 0)
 vsel sel_src 0 PWL(0 0
-+ {b1+97*clk} 0 {b1+97*clk+edge} {hi} {b2+clk} {hi} {b2+clk+edge} 0
-+ {b2+97*clk} 0 {b2+97*clk+edge} {hi} {b3+clk} {hi} {b3+clk+edge} 0
-+ {b3+97*clk} 0 {b3+97*clk+edge} {hi})
++ {b1+65*clk} 0 {b1+65*clk+edge} {hi} {b2+clk} {hi} {b2+clk+edge} 0
++ {b2+65*clk} 0 {b2+65*clk+edge} {hi} {b3+clk} {hi} {b3+clk+edge} 0
++ {b3+65*clk} 0 {b3+65*clk+edge} {hi})
 vstore store_src 0 PWL(0 0 1u {hi}
 + {b1} {hi} {b1+edge} 0
-+ {b1+45*clk} 0 {b1+45*clk+edge} {hi} {b1+97*clk} {hi} {b1+97*clk+edge} 0
-+ {b2+45*clk} 0 {b2+45*clk+edge} {hi} {b2+97*clk} {hi} {b2+97*clk+edge} 0
-+ {b3+45*clk} 0 {b3+45*clk+edge} {hi} {b3+97*clk} {hi} {b3+97*clk+edge} 0)
++ {b1+13*clk} 0 {b1+13*clk+edge} {hi} {b1+65*clk} {hi} {b1+65*clk+edge} 0
++ {b2+13*clk} 0 {b2+13*clk+edge} {hi} {b2+65*clk} {hi} {b2+65*clk+edge} 0
++ {b3+13*clk} 0 {b3+13*clk+edge} {hi} {b3+65*clk} {hi} {b3+65*clk+edge} 0)
 vlatch latch_src 0 PWL(0 0
-+ {b1+163*clk} 0 {b1+163*clk+edge} {hi} {b2+clk} {hi} {b2+clk+edge} 0
-+ {b2+163*clk} 0 {b2+163*clk+edge} {hi} {b3+clk} {hi} {b3+clk+edge} 0
-+ {b3+163*clk} 0 {b3+163*clk+edge} {hi})
++ {b1+131*clk} 0 {b1+131*clk+edge} {hi} {b2+clk} {hi} {b2+clk+edge} 0
++ {b2+131*clk} 0 {b2+131*clk+edge} {hi} {b3+clk} {hi} {b3+clk+edge} 0
++ {b3+131*clk} 0 {b3+131*clk+edge} {hi})
 xbrst det_rst rst_src vdd 0 sg13g2_buf_1
 xbsel det_sel sel_src vdd 0 sg13g2_buf_1
 xbstore cmp_store store_src vdd 0 sg13g2_buf_1
@@ -114,7 +114,7 @@ set num_threads=1
 save v(tapp) v(outp) v(max_out) v(max_tap) v(min_out) v(min_tap)
 let clock = 312.5n
 let lead = 16
-let bit = 164
+let bit = 132
 let reads = vector(3)
 let trues = vector(3)
 let stores = vector(3)
@@ -126,15 +126,15 @@ let min_reads = vector(3)
 let min_trues = vector(3)
 
 * one transient through the three bits
-tran 10n 159u 0 20n uic
+tran 10n 129u 0 20n uic
 
 * each bit: nominal vc, then one step down and one up
 let index = 0
 foreach sign 0 -1 1
   let origin = (lead + index * bit) * clock
-  let tap_end = origin + 97 * clock - 2n
-  let out_start = origin + 99 * clock
-  let latch = origin + 163 * clock - 2n
+  let tap_end = origin + 65 * clock - 2n
+  let out_start = origin + 67 * clock
+  let latch = origin + 131 * clock - 2n
 
   * readings of the tap window, both detectors on tapp
   meas tran tap_max_out find v(max_out) at=$&tap_end

@@ -15,8 +15,13 @@ Search and logic
 
 Binary search instead of an up/down counter
    The thesis steps a counter one code at a time. A 5-bit binary search needs five comparisons,
-   so the whole calibration fits in 980 clocks (306 us) with time for the master to settle before
-   each decision.
+   so the whole calibration fits in 788 clocks (246 us): 128 of lock and 132 a bit.
+
+Trial code settled through the tap window
+   A bit waits only 10 clocks after its trial code before the tap reset. The tap's reset and
+   offset storage do not depend on the trial code, so the master and the slave settle through
+   them too, and the output window opens 66 clocks (about nine of the master's time constants)
+   after the trial code.
 
 Detectors reset twice in every bit
    All four detectors are reset after they are switched to the tap, before offset storage, and
@@ -141,7 +146,7 @@ Logic input thresholds
    The co-simulation's input bridge switches at vdd/2 with no unknown band, as a standard cell
    does. The analog levels that the logic samples are judged instead by the calibration bench,
    which prints the comparator decision's distance from its rail and its settling time at each
-   sampling edge, and checks that cal_done rises exactly 982 clocks after the first edge after
+   sampling edge, and checks that cal_done rises exactly 790 clocks after the first edge after
    reset.
 
 Whole-circuit transient

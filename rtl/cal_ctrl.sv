@@ -19,8 +19,8 @@ module cal_ctrl (
     output logic       cmp_latch
 );
 
-    localparam int LOCK_CLOCKS = 160;
-    localparam int BIT_CLOCKS = 164;
+    localparam int LOCK_CLOCKS = 128;
+    localparam int BIT_CLOCKS = 132;
 
     // Hand-overs of the slave's inputs between the DAC and the signal pins
     // An unpowered DAC sits near vss, so the mux takes it only after its common mode has
@@ -29,11 +29,13 @@ module cal_ctrl (
     localparam int HANDBACK_CLOCKS = 16;
 
     // Phase boundaries inside one bit, in clocks from the trial code
-    localparam int TAP_RESET = 42;
-    localparam int STORE = 44;
-    localparam int OUT_RESET = 96;
-    localparam int TRACK = 98;
-    localparam int LATCH = 162;
+    // Only the output window needs the new trial code settled, so the master settles through the
+    // tap's reset and offset storage too: 66 clocks, about nine of its time constants.
+    localparam int TAP_RESET = 10;
+    localparam int STORE = 12;
+    localparam int OUT_RESET = 64;
+    localparam int TRACK = 66;
+    localparam int LATCH = 130;
 
     typedef enum logic [1:0] {LOCK, SEARCH, DONE} state_t;
 

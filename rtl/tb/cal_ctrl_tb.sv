@@ -4,7 +4,9 @@
 module cal_ctrl_tb;
 
     localparam real PERIOD = 312.5;
-    localparam int SEARCH_CLOCKS = 160 + 5 * 164;
+    localparam int LOCK_CLOCKS = 128;
+    localparam int BIT_CLOCKS = 132;
+    localparam int SEARCH_CLOCKS = LOCK_CLOCKS + 5 * BIT_CLOCKS;
     localparam int HANDOVER_CLOCKS = 16;
     localparam int HANDBACK_CLOCKS = 16;
 
@@ -54,11 +56,11 @@ module cal_ctrl_tb;
     task automatic check_bit_phases(input int bit_index);
         int store = 0, track = 0, latch = 0, tap_reset = 0, out_reset = 0;
         bit seen_store = 0;
-        for (int clock = 0; clock < 164; clock++) begin
+        for (int clock = 0; clock < BIT_CLOCKS; clock++) begin
             @(posedge clk);
             #1;
             // The last sample of the last bit already shows the done state
-            if (clock == 163 && bit_index == 0) break;
+            if (clock == BIT_CLOCKS - 1 && bit_index == 0) break;
             if (cmp_store) begin
                 store++;
                 seen_store = 1;
