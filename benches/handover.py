@@ -46,9 +46,10 @@ def check_order(enable, handover, handback, disable):
 
 
 def hand_over(table, name, start, end, tone):
-    """Input common-mode excursion against vcm and output common-mode settling at one mux edge.
+    """Input common-mode excursion against vcm, output common-mode settling, and the input's level at the end.
 
-    With TONE the output's common mode is averaged over a tone period before its settling is read.
+    With TONE the output's common mode is averaged over a tone period before its settling is read,
+    and the input's level at the end is its mean over the last tone period.
     """
     time = table["time"]
     slave_cm = 0.5 * (table["slave_p"] + table["slave_n"])
@@ -65,6 +66,10 @@ def hand_over(table, name, start, end, tone):
     ground = measure.excursion(time, ground_cm, vcm, start - LEAD_US * 1e-6, end)
     output = measure.excursion(time, output_cm, vcm, start - LEAD_US * 1e-6, end)
     final = float(np.mean((output_cm - vcm)[(time >= start + 0.9 * (end - start)) & (time <= end)]))
+    level_start = end - TONE_PERIOD if tone else start + 0.9 * (end - start)
+    level_window = (time >= level_start) & (time <= end)
+    level = float(np.trapezoid((slave_cm - vcm)[level_window], time[level_window])
+                  / (time[level_window][-1] - time[level_window][0]))
 
     # settling, on the tone-period mean where the tone runs
     axis, settling = time, output_cm
@@ -81,8 +86,9 @@ def hand_over(table, name, start, end, tone):
           f"change {(peak - baseline) * 1e3:+.3f} mV; first opamp's virtual ground peak {ground * 1e3:+.3f} mV; "
           f"output common mode against vcm peak {output * 1e3:+.3f} mV, at the end {final * 1e3:+.3f} mV; "
           f"its {'tone-period mean ' if tone else 'level '}at most {deviation * 1e3:.3f} mV from its end value and "
-          f"within {SETTLE_TOLERANCE_V * 1e3:g} mV {settle * 1e6:.3f} us after the mux edge", flush=True)
-    return abs(peak), settle
+          f"within {SETTLE_TOLERANCE_V * 1e3:g} mV {settle * 1e6:.3f} us after the mux edge; "
+          f"slave inputs {level * 1e3:+.3f} mV from vcm at the end", flush=True)
+    return abs(peak), settle, level
 
 
 def main():
@@ -114,18 +120,22 @@ def main():
     check_order(enable, handover, handback, disable)
 
     # each hand-over up to the next event; the hand-back's window spans the DAC's power-down
-    to_dac, settle_to_dac = hand_over(table, "to the DAC", handover, selected, tone=True)
-    to_signal, settle_to_signal = hand_over(table, "back to the signal", handback, table["time"][-1], tone=False)
+    to_dac, settle_to_dac, on_dac = hand_over(table, "to the DAC", handover, selected, tone=True)
+    to_signal, settle_to_signal, on_signal = hand_over(table, "back to the signal", handback, table["time"][-1],
+                                                       tone=False)
 
-    # No row holds the settling times, which feed the model's hand-over term. The specification
-    # sets no limit on them, and each is measured inside its own window, which fails the bench
-    # unless the output has settled before the window ends: 12 us after the hand-over, where the
-    # search's first output window opens 55 us after it, and 10 us after the hand-back, a window
-    # that spans the DAC's power-down.
+    # No row holds the settling times or the input's shift from calibration to use, which feed the
+    # model's hand-over term. The specification sets no limit on the settling, and each time is
+    # measured inside its own window, which fails the bench unless the output has settled before
+    # the window ends: 12 us after the hand-over, where the search's first output window opens
+    # 55 us after it, and 10 us after the hand-back, a window that spans the DAC's power-down.
+    # The shift moves the slave's corner, and the calibration bench's f-3dB, read with the slave
+    # back on a signal at vdd/2, holds that by the corner rows.
     print(f"excursion_to_dac_mv = {to_dac * 1e3:.3f}")
     print(f"excursion_to_signal_mv = {to_signal * 1e3:.3f}")
     print(f"settle_to_dac_us = {settle_to_dac * 1e6:.3f}")
     print(f"settle_to_signal_us = {settle_to_signal * 1e6:.3f}")
+    print(f"input_shift_mv = {(on_signal - on_dac) * 1e3:.3f}")
 
 
 if __name__ == "__main__":
