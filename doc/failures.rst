@@ -304,5 +304,19 @@ Timestep too small at the iref pin
    In the clean-clone CI of ddf5a8c the slow corner's calibration and detection runs stopped on
    'timestep too small' at iref, at 5.9 us and 140.6 us, where the pin had only the reference
    diode behind the bench's current source. The benches now drive iref into 1 pF of pin
-   capacitance, and the slow detection run completes. The slow calibration still stops at
-   5.90 us, now at node inp, and is not mended yet.
+   capacitance, and the slow detection run completes. The slow calibration then stopped at
+   5.90 us at node inp, which the next entry explains.
+
+Slave handed to an unpowered DAC
+   cal_en and sel_dac rose on the same clock, so the mux joined the slave to DAC outputs that sat
+   at 0.08 V. At slow the slave's inputs fell toward 0.24 V, where the first opamp's tail leaves
+   saturation (0.300 V of room), and the run stopped on 'timestep too small' at 5.90 us. sel_dac
+   now rises 16 clocks after cal_en and falls 16 clocks before it. The slow calibration completes
+   (code 13, 199.99 kHz on the 790-clock search), and the hand-over bench reads at most 18.7 and
+   54.7 mV of input common-mode excursion at slow.
+
+Tone ripple in the hand-over bench's settling read
+   The first slow run of the hand-over bench failed its own settling check, because while the
+   tone runs the output common mode carries about 0.5 mV peak-to-peak at the tone and its second
+   harmonic, more than the 0.2 mV band. Settling is now read on the mean over one tone period
+   while the tone runs.
