@@ -215,7 +215,7 @@ otherwise; a cover marked *pending* is listed in ``signoff/pending``.
        code 15.
      - serious
      - Both thresholds at vdd/2.
-     - ``calibration`` bench, rows done_clocks (exactly 982), decision_level and decision_settle
+     - ``calibration`` bench, rows done_clocks (exactly the designed count, now 790), decision_level and decision_settle
    * - B1
      - A triode device in series with rppd compresses the 0.15 V tone by about 3 % at fast,
        -40 C, code 0, and gives HD3 near -47 dB there.

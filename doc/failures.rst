@@ -254,7 +254,8 @@ Clock edges counted twice by the logic
    The logic's input bridge had an unknown band from 0.35 to 0.65 of vdd. A timepoint inside it on
    a clock edge gave Icarus 0, X, 1, which it counts as two rising edges, so a run at reltol 1e-4
    and trtol 7 ran each bit in half its time and ended at code 15. Both thresholds now sit at
-   vdd/2, and the calibration bench fails unless cal_done rises exactly 982 clocks after the
+   vdd/2, and the calibration bench fails unless cal_done rises exactly at the designed count (982
+   clocks then, 790 since the search was shortened) after the
    first edge after reset.
 
 Silent wrong values in the benches
