@@ -96,3 +96,24 @@ MOS devices more than the schematic's 38.
 Next: a tt calibration on a quiet machine. At the ratio measured here it would take about 14
 minutes against the 22.6 of ddf5a8c, but that is an estimate, so the target stays listed. Fingers
 wider than 10 um would leave the model's range.
+
+
+Attempt 5
+---------
+
+Run: the whole calibration at tt, slow and fast, one thread each and side by side, on the search
+shortened from 982 to 790 clocks (lock 128, and 10 clocks before each bit's tap reset), with
+the 10 um fingers of attempt 4 and the lengthened master amplifier. The machine carried two to
+four other runs.
+
+Result: 1272, 1392 and 1294 CPU-seconds (21.2, 23.2 and 21.6 minutes) at tt, slow and fast, for
+codes 14, 13 and 16 (200.70, 199.71 and 201.70 kHz). A 40 us cut of the tt deck took 171 s with
+the master amplifier of attempt 4 and 171 s with the lengthened one, so that change costs
+nothing. The 20 % fewer clocks did not show as 20 % less CPU here, because the machine's load
+was not the same as in attempt 4.
+
+Cause: the run is still set by the devices evaluated at every timepoint, about 490 MOS devices
+of which 100 are the extraction's extra fingers and about 150 the DAC's kit gates.
+
+Next: the target stays listed. Fewer devices switching every clock (the DAC's make-before-break
+gates) is a design change to be reviewed first.
