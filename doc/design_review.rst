@@ -263,3 +263,62 @@ otherwise; a cover marked *pending* is listed in ``signoff/pending``.
      - serious
      - Measured over 30 draws at tt and at fast, -40 C, code 0.
      - ``gain`` and ``gain_lowest`` benches, missed, *pending*
+
+Review of the drawn core
+------------------------
+
+The drawn core was read at the next review with a clean-clone CI run and the three whole-circuit
+calibrations as printed bit by bit, plus a run of the slow calibration's stop. Figures below are
+single-corner ``signoff sim`` runs of this revision, with lpf_core as its extraction and every
+other block as its schematic, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - cal_en and sel_dac rose on the same clock, so the mux joined the slave to DAC outputs still
+       at 0.08 V. At slow the slave's inputs fell from 0.54 to 0.24 V, and the calibration stopped
+       on 'timestep too small' at 5.90 us.
+     - serious
+     - The mux takes the DAC 16 clocks after it powers up and returns the slave to the signal 16
+       clocks before it powers down. The slow calibration completes (code 13, 199.71 kHz).
+     - ``handover`` bench, rows handover_excursion and handback_excursion (at most 18.7 and
+       54.7 mV against 300 mV, at slow); the logic bench checks both orders; ``calibration`` at
+       slow
+   * - G2
+     - Both completed searches ended about 1 % high (codes 15 and 16, 201.9 kHz at tt and fast),
+       with the comparator's threshold in the circuit 0.2 to 1.0 mV above zero against 0.02 mV in
+       its own bench.
+     - moderate
+     - G2_FIX
+     - G2_COVER
+   * - G3
+     - CI cost 219 CPU-minutes. lpf_core's extraction had 248 MOS devices against 38 in its
+       schematic, and each calibration simulated 982 clocks.
+     - serious
+     - The core's opamps are drawn in 10 um fingers, the widest that the lv model covers
+       (138 extracted MOS devices), and the search is 790 clocks: 128 of lock and 10 clocks
+       before each bit's tap reset.
+     - README, run time of the clean-clone CI; *pending* (ci_time) while it stays over 150
+       CPU-minutes
+   * - G4
+     - lpf_core's own configuration cannot pass while its THD bench drives the core through the
+       undrawn input_mux and master_filter.
+     - moderate
+     - Not mended here: the two small cells are to be drawn in the same script style.
+     - *pending* (lpf_core:spec:thd)
+   * - G5
+     - The raw corner's spread over 30 draws at tt had a sigma of 3.29 %, almost all from the
+       master's vc (20.8 mV sigma), against 2.2 % in the budget.
+     - serious
+     - The master's spread was split over its blocks with the mismatch of one block at a time:
+       the integrator's 4u/1u mirror gave a tracking sigma of 2.6 % and its input pair 0.8 %. Both
+       are now longer (8u/4u and 40u/2u), and the whole master gives 0.71 % over 20 draws.
+     - ``model`` bench, row master_spread (0.85 % over 30 draws at tt); ``make master-spread``
+

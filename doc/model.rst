@@ -81,7 +81,11 @@ Running it
 
 The ``model`` testbench prints ``f3db_khz`` (the model's calibrated corner) with the parameters
 ``raw_khz``, ``comparison_pct``, ``tone_pct`` and ``code``. The specification holds ``f3db_khz``
-within 192 to 208 kHz over 30 fixed-seed mismatch samples at each corner:
+within 192 to 208 kHz over 30 fixed-seed mismatch samples at the typical corner. The bench also
+prints ``vc16_mv``, the master's vc at code 16, and ``master_tracking_pct``, the replica's
+resistance against 1/(f C_X) in the same lock run, with C_X from copies of the bank's base
+capacitor and unit at the same corner. The row master_spread holds the sigma of the tracking
+error over the same 30 draws within 1.5 %:
 
 .. code-block:: sh
 
