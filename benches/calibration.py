@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from tuned_lowpass import measure, model_runs, spice, whole
+from tuned_lowpass import measure, model_runs, spice, trip, whole
 
 RESET_RELEASE_US = 5.0
 STOP_US = 330.0
@@ -182,6 +182,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError, subprocess.CalledProcessError) as error:
+    except (spice.SimulationError, trip.TripError, ValueError, subprocess.CalledProcessError) as error:
         print(f"calibration bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from tuned_lowpass import measure, model_runs, spice  # noqa: E402
+from tuned_lowpass import measure, model_runs, spice, trip  # noqa: E402
 
 
 def main():
@@ -25,6 +25,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+    except (spice.SimulationError, measure.MeasureError, trip.TripError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

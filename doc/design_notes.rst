@@ -131,8 +131,9 @@ Detector bleed
 Latch sized for its unstored offset
    Offset storage removes the preamplifiers' offsets but not the strobed latch's, which reaches
    the input divided by the preamplifiers' gain. The latch has a 16u/2u input pair and 8u/0.5u
-   cross-coupled devices, and the second stage 150 kOhm loads. Over 30 draws the trip point's
-   sigma is 0.21 mV at tt, 0.14 mV at slow and 0.35 mV at fast (comparator bench, schematic).
+   cross-coupled devices, and the second stage 150 kOhm loads. The latch's own offset moves the
+   trip about 0.2 mV (one sigma) at the hold nodes from the latch input's zero at tt, and more at
+   fast (comparator bench, 30 draws a corner, schematic).
 
 Simulation settings
 -------------------

@@ -66,9 +66,11 @@ Parameters
      - Same run, ``dac_load`` driven by its own staircase source
      - Tap peak-to-peak over the string's peak-to-peak
    * - v_trip
-     - The two decks of ``benches/comparator.py``: hold-node levels of two detectors on the tap,
-       then a bisection of the comparator's trip point after storage
-     - Trip point in output-minus-tap peak-to-peak, signed
+     - The deck of ``benches/comparator.py``: two ``peak_detector`` cells on a tap staircase and
+       an output sine, with ``comparator`` driven through the calibration's windows, one trial
+       per tone setting
+     - Middle of the bracket of the trip point at the hold nodes, less the stored difference,
+       signed
 
 In the tone run the load string is driven apart from the slave, scaled so that its tap matches the
 expected output. The source followers' differential gain is below 1, so measuring at the balance,

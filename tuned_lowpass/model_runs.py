@@ -3,7 +3,7 @@
 import importlib.util
 import math
 
-from tuned_lowpass import measure, model, model_measure, spice
+from tuned_lowpass import measure, model, model_measure, spice, trip
 
 CLOCK_HZ = 3.2e6
 CLOCK_S = 1.0 / CLOCK_HZ
@@ -238,16 +238,11 @@ def _comparator_bench():
 
 
 def comparator_trip_v(env):
-    """Signed trip point of the comparator after storage, in output-minus-tap peak-to-peak."""
+    """Signed trip point of the comparator after storage, at the hold nodes behind the detectors."""
     bench = _comparator_bench()
-    log = spice.run(bench.level_deck(env), "model_comparator_levels", env["dir"])
-    names = ("level_max1", "level_min1", "level_max2", "level_min2")
-    levels = {name: spice.measured(log, name) for name in names}
-    log = spice.run(bench.trip_deck(env, levels), "model_comparator_trip", env["dir"])
-    trip = spice.measured(log, "trip_mv") * 1e-3
-    if abs(trip) >= bench.SPAN * (1 - 2.0 ** -bench.STEPS) - 1e-9:
-        raise spice.SimulationError(f"comparator trip point at its search limit ({trip * 1e3:.3f} mV)")
-    return trip
+    log = spice.run(bench.deck(env), "model_comparator_trip", env["dir"])
+    result = trip.trip_point(trip.trials_from_log(log))
+    return result.threshold - result.stored
 
 
 def parameters(env):
