@@ -20,6 +20,10 @@ LOCK_CLOCKS = 160
 BIT_CLOCKS = 164
 DECISION_CLOCKS = [SYNC_CLOCKS + LOCK_CLOCKS - 1 + BIT_CLOCKS * (index + 1) for index in range(5)]
 DONE_CLOCKS = DECISION_CLOCKS[-1] + 1
+# cal_ctrl raises cmp_latch one clock ahead of the edge that samples the decision
+STROBE_CLOCKS = [clocks - 1 for clocks in DECISION_CLOCKS]
+# latest accepted strobe after the start of its short steps, ahead of the latch's regeneration
+STROBE_MARGIN_S = 10e-9
 
 
 def ac_deck(env, vc):
@@ -82,8 +86,17 @@ def clock_edges(table, supply):
     return release, edges
 
 
-def decisions(table, edges, supply):
-    """Compared difference at each latch, and the decision's level at the edge that samples it."""
+def strobe_times():
+    """Clock edges at which cal_ctrl raises cmp_latch, from the bench's clock and reset release."""
+    first = whole.first_edge_s(RESET_RELEASE_US)
+    return [first + clocks * PERIOD for clocks in STROBE_CLOCKS]
+
+
+def decisions(table, edges, supply, strobes):
+    """Compared difference at each latch, and the decision's level at the edge that samples it.
+
+    STROBES are the instants after which the run took short steps; each latch must fall just after one.
+    """
     time = table["time"]
     latches = measure.crossings(time, table["cmp_latch"], 0.5 * supply, rising=True)
     results = []
@@ -92,6 +105,10 @@ def decisions(table, edges, supply):
         latch = latches[(latches > sample - BIT_CLOCKS * PERIOD) & (latches < sample)]
         if len(latch) != 1:
             raise measure.MeasureError(f"{len(latch)} latch pulses in bit {4 - bit}")
+        lead = latch[0] - strobes[bit]
+        if not 0 <= lead <= STROBE_MARGIN_S:
+            raise measure.MeasureError(f"the strobe of bit {4 - bit} came {lead * 1e9:.1f} ns after the start "
+                                       "of its short steps")
         levels = {name: float(np.interp(latch[0], time, table[name]))
                   for name in ("max_out", "max_tap", "min_out", "min_tap")}
         high, error = measure.logic_level(time, table["cmp_out"], sample, supply)
@@ -119,8 +136,9 @@ def main():
     probes = ("v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.vc) i(vvdd) i(vvddh) "
               "v(clk) v(rst_n) v(xdut.cmp_out) v(xdut.cmp_latch) "
               "v(xdut.max_out) v(xdut.max_tap) v(xdut.min_out) v(xdut.min_tap)")
+    strobes = strobe_times()
     deck = whole.transient_deck(env, logic, "Power-up calibration of the tuned low-pass filter",
-                                RESET_RELEASE_US, STOP_US, probes, "calibration.txt")
+                                RESET_RELEASE_US, STOP_US, probes, "calibration.txt", fine_times=strobes)
     spice.run(deck, "calibration", workdir, timeout=3600, progress="cosim:")
     table = spice.read_table(workdir / "calibration.txt", columns)
     table["vdd"] = supply
@@ -142,7 +160,7 @@ def main():
     sequence = [code_at(table, edges[index] + 8 * PERIOD) for index in DECISION_CLOCKS]
     final_code = code_at(table, time[-1])
     trials = [16] + sequence[:-1]
-    results = decisions(table, edges, supply)
+    results = decisions(table, edges, supply, [time - whole.FINE_LEAD for time in strobes])
     for trial, result in zip(trials, results):
         compared = result["max_diff"] - result["min_diff"]
         print(f"bit {result['bit']}: trial {trial}, max_out - max_tap {result['max_diff'] * 1e3:+.3f} mV, "

@@ -1,10 +1,15 @@
 """Whole-circuit transient decks with the co-simulated logic"""
 
+import math
 import subprocess
 
 from tuned_lowpass import spice
 
 CLOCK_HZ = 3.2e6
+# forced steps through a strobe: from 2 ns ahead of the clock edge for 20 ns, 0.5 ns apart
+FINE_LEAD = 2e-9
+FINE_WINDOW = 20e-9
+FINE_STEP = 0.5e-9
 
 
 def compile_logic(workdir):
@@ -22,11 +27,39 @@ def _ramp(start_us):
     return f"0 0 {held}{start_us + 1:g}u"
 
 
+def first_edge_s(reset_release_us):
+    """Time of the bench clock's first rising edge after the reset release."""
+    period = 1.0 / CLOCK_HZ
+    return (math.floor(reset_release_us * 1e-6 / period - 0.5) + 1.5) * period
+
+
+def _fine_steps(times):
+    """Source lines that force timepoints FINE_STEP apart for FINE_WINDOW after each of TIMES."""
+    points = ["0 0"]
+    for start in sorted(times):
+        for index in range(int(FINE_WINDOW / FINE_STEP) + 1):
+            points.append(f"{(start + index * FINE_STEP) * 1e9:.3f}n {1e-6 * (index % 2):g}")
+    lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return ["vfine fine 0 pwl(", *["+ " + line for line in lines], "+ )", "rfine fine 0 1meg"]
+
+
 def transient_deck(env, logic, title, reset_release_us, stop_us, probes, data_file, trim_sel=False,
-                   vdd_start_us=0.0, vddh_start_us=0.0):
-    """Supply ramps, clock, reset release and ADC load around tuned_lowpass; writes PROBES to DATA_FILE."""
+                   vdd_start_us=0.0, vddh_start_us=0.0, fine_times=()):
+    """Supply ramps, clock, reset release and ADC load around tuned_lowpass; writes PROBES to DATA_FILE.
+
+    FINE_TIMES are instants, in seconds, after which the solver takes short steps (the comparator's strobes).
+    """
     period = 1.0 / CLOCK_HZ
     select = "{vdd}" if trim_sel else "0"
+    fine = []
+    if fine_times:
+        fine = [
+            "",
+            "* short steps through each strobe of the comparator",
+            "* At the loose truncation below, a long step could land the latch in either state while its",
+            "* input was a few millivolts, which moved its trip about 0.4 mV up at the hold nodes.",
+            *_fine_steps([time - FINE_LEAD for time in fine_times]),
+        ]
     lines = [
         spice.deck_head(env, title),
         f".include {spice.ROOT / 'cells' / 'tuned_lowpass.spice'}",
@@ -64,6 +97,7 @@ def transient_deck(env, logic, title, reset_release_us, stop_us, probes, data_fi
         "",
         "xdut inp inn outp outn vdd 0 vddh clk iref rst_n trim_sel",
         "+ trim_ext0 trim_ext1 trim_ext2 trim_ext3 trim_ext4 cal_done trim0 trim1 trim2 trim3 trim4 tuned_lowpass",
+        *fine,
         "",
         "* Looser truncation tolerances, for XSPICE devices too: a master run at trtol 50 and",
         "* reltol 1e-3 settled within 0.8 mV of reltol 1e-4 and trtol 7 in a sixth of the time.",
