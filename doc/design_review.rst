@@ -296,8 +296,14 @@ other block as its schematic, unless a row says otherwise.
        with the comparator's threshold in the circuit 0.2 to 1.0 mV above zero against 0.02 mV in
        its own bench.
      - moderate
-     - G2_FIX
-     - G2_COVER
+     - The comparator's threshold in the circuit was numerical: the whole-circuit run's loose
+       truncation took long steps through the latch's regeneration. The run now takes 0.5 ns
+       steps for 20 ns after each strobe, and the comparator bench drives the comparator from
+       two peak_detector cells through the calibration's windows (trip within 0.1 mV of zero).
+       The largest terms left, the DAC path's passband gain and the tone's compression (about
+       0.9 % together), are taken out at the tap, now 0.7000 of each half of the load string.
+     - ``comparator`` bench, row comparator_offset; calibrated corner error in
+       doc/calibration_error.rst; row fc_within_half_code, missed at slow (198.72 kHz), *pending*
    * - G3
      - CI cost 219 CPU-minutes. lpf_core's extraction had 248 MOS devices against 38 in its
        schematic, and each calibration simulated 982 clocks.
