@@ -6,7 +6,9 @@ Detection of the slave's output against the tap
 vdd vdd 0 PWL(0 0 1u {vdd})
 vddh vddh 0 PWL(0 0 1u {vddh})
 iref vdd iref PWL(0 0 1u 10u)
-xwiref iref 0 cparasitic c=1p
+* 2 pF of pad and wire capacitance on the pin: with 1 pF the slow run stopped on 'timestep too
+* small' at iref at a tone step (10.94 us) once the core was drawn in 10 um fingers.
+xwiref iref 0 cparasitic c=2p
 ven en_src 0 PWL(0 0 1u {vdd})
 xben cal_en en_src vdd 0 sg13g2_buf_1
 xbias iref cal_en vcm ib_op1 ib_op2 ib_master ib_dac ib_pk1 ib_pk2 ib_cmp vdd 0 bias

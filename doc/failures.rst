@@ -316,6 +316,13 @@ Slave handed to an unpowered DAC
    (code 13, 199.99 kHz on the 790-clock search), and the hand-over bench reads at most 18.7 and
    54.7 mV of input common-mode excursion at slow.
 
+Detection bench stopped at slow after the fingers changed
+   With the core's opamps drawn in 10 um fingers, the detection bench at slow stopped on
+   'timestep too small' at iref at 10.94 us, on a step of the tone, with the old and the new tap
+   alike. The bench now drives iref into 2 pF of pad and wire capacitance instead of 1 pF, and the
+   slow run completes (0.267 %). The whole-circuit decks keep 1 pF, with which every corner
+   completes.
+
 Tone ripple in the hand-over bench's settling read
    The first slow run of the hand-over bench failed its own settling check, because while the
    tone runs the output common mode carries about 0.5 mV peak-to-peak at the tone and its second
