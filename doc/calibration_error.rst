@@ -127,7 +127,8 @@ master amplifier, the whole-circuit calibration ended at code 14 and 200.70 kHz 
 and 198.72 kHz at slow, and code 14 and 199.67 kHz at fast (``signoff sim
 signoff/tuned_lowpass.toml calibration --corner C -j 1``, extraction). Read from the compared
 difference at the last trials, the comparison now reads about 0.3 % high at slow and 0.4 to
-0.5 % low at tt and fast. The terms differ by about 0.8 % between the corners, more than the
-0.7 % that a calibrated corner within 0.6 % of 200 kHz leaves after the search's last step, so
-no single tap ratio centres all three. The slow corner misses the 0.6 % row by 0.08 kHz, and the
-row is listed with its attempts in the design attempts, Calibrated corner within half a code.
+0.5 % low at tt and fast, which leaves little of the 0.7 % band that a corner within 0.6 % of
+200 kHz allows after the search's last step. The slow corner misses the 0.6 % row by 0.08 kHz.
+A tap of 40/57 (0.70175) brought slow and tt inside the row in a trial, but the strings tried
+for it are not yet usable, so the row is listed with its attempts in the design attempts,
+Calibrated corner within half a code.

@@ -41,15 +41,22 @@ losing tt and fast.
 Attempt 3
 ---------
 
-Run: the tap at 40/57 (0.70175) with 57 units a half, at slow and tt, on the same tree as
-attempt 2.
+Run: the tap at 40/57 (0.70175) with 57 units a half, first in units of 8u x 1.25u (a string
+of 5.62 kOhm against 4.97), calibrated at slow and tt, then in units of 8u x 1.07u (4.96 kOhm),
+run through the detection and DAC benches. Neither string is in the design.
 
-Result: ATTEMPT3_RESULT
+Result: with the 1.25u units the calibration ended at code 13 and 199.72 kHz at slow and code 14
+and 200.70 kHz at tt, both inside the row. The fast corner was not run on it. That string is
+13 % above the design's, which raises the tone at the slave's input by about 12 %, so it is not
+the design. With the 1.07u units the detection bench met its rows at every corner (0.286 %,
+0.262 % and 0.246 % at tt, slow and fast), but the DAC bench's operating point failed at tt
+('timestep too small' in the transient operating point, after gmin and source stepping), and
+the calibrations on it were stopped unfinished when this revision closed.
 
-Cause: the comparison's error differs between the corners by more than the band that the
-search's last step leaves, so no fixed tap ratio holds all three. The spread comes from the DAC
-path's passband gain and the detectors' reading, which move with the corner.
+Cause: moving the tap by 0.25 % shifts every corner's balance by the same amount, and the slow
+corner, which read highest, comes inside the row while tt and fast keep their codes. A string of
+114 short units leaves the DAC bench without an operating point.
 
-Next: the row stays listed with its best figure, 198.72 kHz at slow with tt and fast met
-(attempt 2). Cutting the corner-dependent terms (the opamps' loop gain in the passband, the
-detectors' follower gains) is a design change of the slave and the detectors.
+Next: the row stays listed with its best figure on the design, 198.72 kHz at slow with tt and
+fast met (attempt 2). A tap of about 0.7018 built from fewer, longer units (or two unit sizes),
+calibrated at all three corners with the DAC and detection benches, is the next step.

@@ -14,7 +14,7 @@ calibration blocks power down, and the master keeps tracking temperature and sup
 ```
  inp/inn ──[hv switch]──┐
  dacp/dacn ─[hv switch]─┴──► lpf_core (opamp1, opamp2, R-MOSFET branches, C) ──► outp/outn
-   │  rppd string, taps at 0.7025     ▲ Vc (filtered)                 │
+   │  rppd string, taps at 0.7000     ▲ Vc (filtered)                 │
    └─► peak detectors on tapp ──┐     │            peak detectors on outp
                                 ▼     │                               │
                      comparator (max with max, min with min) ◄────────┘
@@ -26,81 +26,87 @@ calibration blocks power down, and the master keeps tracking temperature and sup
 
 ## Results
 
-The table is signoff's `spec/table.md` from a whole `.ci/run` on a clean clone of commit ddf5a8c
-with an empty HOME. lpf_core ran as its capacitance-only extraction in every bench that lists it
-(doc/layout.rst), and every other block as its schematic (SPICE netlists with junction areas and
-estimated wire loads); model and logic rows say so. That run ended SIGNOFF FAIL, because at the
-slow corner the whole-circuit calibration and the detection bench stopped on 'timestep too small'
-at the iref pin (at 5.9 us and 140.6 us), so the rows of those two benches have no value there.
-Their runs at tt and fast gave values. The benches now drive iref into 1 pF of pin capacitance. After that change the
-detection bench at slow completed and met its rows (0.253 %, `signoff sim -j 1`, extraction), while
-the slow calibration still stops at 5.90 us, now at node inp, so its rows are listed. Rows that are not
-met are listed in `signoff/pending` with their reasons.
+The table is signoff's `spec/table.md` from a whole `.ci/run` on a clean clone of commit 7aea0dd
+with an empty HOME and CI=true. lpf_core ran as its capacitance-only extraction in every bench
+that lists it (doc/layout.rst), and every other block as its schematic (SPICE netlists with
+junction areas and estimated wire loads); model and logic rows say so. That run ended SIGNOFF
+FAIL, because the model bench failed in all 30 draws: its comparator deck needs the bias cell,
+which the bench's cell list did not name, so the model rows have no value there. The list now
+names it, and a 3-draw run of the model bench at tt then met both rows (198.17 to 199.85 kHz,
+tracking sigma 0.54 %; `signoff sim signoff/tuned_lowpass.toml model --corner tt --samples 3`).
+An earlier 30-draw run at tt, before the comparator bench was rebuilt on the detectors, gave
+198.02 to 201.03 kHz and a tracking sigma of 0.85 %. Every other failure of that run is listed
+in `signoff/pending` with its reason.
 
-The calibrations ended at code 15 with vc at 2.068 V and 201.94 kHz (tt), and at code 16 with vc
-at 2.104 V and 201.88 kHz (fast); `make calibrate` prints the code and vc at tt.
+The calibrations ended at code 14 with vc at 2.065 V and 200.70 kHz (tt), at code 12 with vc at
+2.016 V and 198.72 kHz (slow), and at code 14 with vc at 2.097 V and 199.67 kHz (fast);
+`make calibrate` prints the code and vc at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Calibrated -3 dB frequency at typical, transistors | at least 192, at most 208 | 201.94 | kHz | tt | 201.94 | 201.94 | met on the schematic |
-| Calibrated -3 dB frequency, transistors | at least 192, at most 208 |  | kHz |  |  |  | not measured |
-| Calibrated -3 dB frequency within 2 percent, transistors | at least 196, at most 204 |  | kHz |  |  |  | not measured (stretch) |
-| Calibration done after power-up, transistors | at least 0, at most 400 |  | us |  |  |  | not measured |
-| Current from both rails in normal operation, transistors | at least 0, at most 1 | 0.4999 | mA | tt | 0.4999 | 0.4999 | met on the schematic |
-| Model against transistors, calibrated -3 dB frequency | at least 0, at most 1.5 |  | % |  |  |  | not measured |
-| Calibrated -3 dB frequency, model over mismatch draws | at least 192, at most 208 | 202.97 | kHz | tt sample 29 | 198.79 | 202.97 | met on the schematic |
-| Control voltage inside the tuning rail, both ends of the trim range | at least 0.3 | 0.3325 | V | slow temp=85 | 0.3325 | 1.4257 | met on the schematic |
-| Master-loop overshoot after a trim step | at least 0, at most 2 | 0.007 | % | fast | 0.007 | 0.0368 | met on the schematic |
-| Phase margin, first biquad opamp in its loop | at least 55 | 75.94 | deg | fast | 75.94 | 91.57 | met on the schematic |
-| Phase margin, second biquad opamp in its loop | at least 55 | 63.09 | deg | fast | 63.09 | 77.32 | met on the schematic |
-| Phase margin, common-mode loop of the first opamp | at least 55 | 65.68 | deg | fast | 65.68 | 76 | met on the schematic |
-| Phase margin, common-mode loop of the second opamp | at least 55 | 59.17 | deg | fast | 59.17 | 69.9 | met on the schematic |
-| Phase margin, master integrator amplifier in its loop | at least 55 | 68.4 | deg | slow | 68.4 | 70.88 | met on the schematic |
-| Start-up from a supply ramp to settled bias and common mode | at least 0, at most 50 | 12.1 | us | slow | 12.1 | 19.23 | met on the schematic |
-| THD, 400 mVpp differential at 10 kHz, calibrated control voltage | at most -60 | -72.29 | dB | slow | -80.95 | -72.29 | met on the schematic |
-| THD within the stretch limit | at most -70 | -72.29 | dB | slow | -80.95 | -72.29 | met on the schematic (stretch) |
-| Output noise from 1 to 200 kHz, estimated from .noise | at least 0, at most 150 | 73.23 | uVrms | slow temp=85 | 73.23 | 73.23 | met on the schematic |
-| Comparator offset after storage, magnitude, over mismatch | at least 0, at most 3 | 0.0234 | mV | tt sample 1 | 0.0234 | 0.6797 | met on the schematic |
+| Calibrated -3 dB frequency at typical, transistors | at least 192, at most 208 | 200.7 | kHz | tt | 200.7 | 200.7 | met on the schematic |
+| Calibrated -3 dB frequency, transistors | at least 192, at most 208 | 198.72 | kHz | slow | 198.72 | 200.7 | met on the schematic |
+| Calibrated -3 dB frequency within 2 percent, transistors | at least 196, at most 204 | 198.72 | kHz | slow | 198.72 | 200.7 | met on the schematic (stretch) |
+| Calibration done after power-up, transistors | at least 0, at most 400 | 252.04 | us | slow | 252.03 | 252.04 | met on the schematic |
+| Current from both rails in normal operation, transistors | at least 0, at most 1 | 0.4699 | mA | tt | 0.4699 | 0.4699 | met on the schematic |
+| Model against transistors, calibrated -3 dB frequency | at least 0, at most 1.5 | 0.386 | % | slow | 0.386 | 0.525 | met on the schematic |
+| Calibrated -3 dB frequency, model over mismatch draws | at least 192, at most 208 |  | kHz |  |  |  | not measured |
+| Control voltage inside the tuning rail, both ends of the trim range | at least 0.3 | 0.3319 | V | slow temp=85 | 0.3319 | 1.4272 | met on the schematic |
+| Master-loop overshoot after a trim step | at least 0, at most 2 | 0.0072 | % | fast | 0.0072 | 0.032 | met on the schematic |
+| Phase margin, first biquad opamp in its loop | at least 55 | 75.55 | deg | fast | 75.55 | 91.06 | met on the schematic |
+| Phase margin, second biquad opamp in its loop | at least 55 | 62.6 | deg | fast | 62.6 | 76.71 | met on the schematic |
+| Phase margin, common-mode loop of the first opamp | at least 55 | 65.67 | deg | fast | 65.67 | 76.04 | met on the schematic |
+| Phase margin, common-mode loop of the second opamp | at least 55 | 59.11 | deg | fast | 59.11 | 69.88 | met on the schematic |
+| Phase margin, master integrator amplifier in its loop | at least 55 | 63.09 | deg | slow | 63.09 | 65.12 | met on the schematic |
+| Start-up from a supply ramp to settled bias and common mode | at least 0, at most 50 | 11.92 | us | slow | 11.92 | 19.42 | met on the schematic |
+| THD, 400 mVpp differential at 10 kHz, calibrated control voltage | at most -60 | -72.12 | dB | slow | -80.94 | -72.12 | met on the schematic |
+| THD within the stretch limit | at most -70 | -72.12 | dB | slow | -80.94 | -72.12 | met on the schematic (stretch) |
+| Output noise from 1 to 200 kHz, estimated from .noise | at least 0, at most 150 | 72.98 | uVrms | slow temp=85 | 72.98 | 72.98 | met on the schematic |
+| Comparator offset after storage, magnitude, over mismatch | at least 0, at most 3 | 0.2482 | mV | fast sample 25 | 0.2482 | 0.6431 | met on the schematic |
 | Self-checking bench of the search logic | at least 0, at most 0 | 0 | count | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at least 0, at most 0 | 0 | count | tt | 0 | 0 | met |
 | Routing violations of the logic after the stock flow | at least 0, at most 0 | 0 | count | tt | 0 | 0 | met |
 | On-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
-| Worst setup slack at the slow corner | at least 0 | 248.6 | ns | tt | 248.6 | 248.6 | met |
-| Worst hold slack at the slow corner | at least 0 | 0.3576 | ns | tt | 0.3576 | 0.3576 | met |
-| Worst setup slack at the fast corner | at least 0 | 249.14 | ns | tt | 249.14 | 249.14 | met |
-| Worst hold slack at the fast corner | at least 0 | 0.0907 | ns | tt | 0.0907 | 0.0907 | met |
-| Clocks from the first edge after reset to cal_done, whole circuit | at least 982, at most 982 |  | count |  |  |  | not measured |
-| Comparator decision's distance from its rail at the sampling edge, worst bit | at least 0, at most 10 |  | % |  |  |  | not measured |
-| Comparator decision settled before the sampling edge, worst bit | at least 30 |  | ns |  |  |  | not measured |
-| Lowest -3 dB frequency with the word held from the other temperature end, transistors | at least 192, at most 208 | 197.09 | kHz | fast | 197.09 | 197.66 | met on the schematic |
-| Highest -3 dB frequency with the word held from the other temperature end, transistors | at least 192, at most 208 | 202.89 | kHz | fast | 201.02 | 202.89 | met on the schematic |
-| Largest \|VGS\| or \|VGD\| of an sg13_lv device, power-up in either order and lock | at least 0, at most 1.65 | 1.3836 | V | fast | 1.3836 | 1.3836 | met on the schematic |
+| Worst setup slack at the slow corner | at least 0 | 248.58 | ns | tt | 248.58 | 248.58 | met |
+| Worst hold slack at the slow corner | at least 0 | 0.3331 | ns | tt | 0.3331 | 0.3331 | met |
+| Worst setup slack at the fast corner | at least 0 | 249.11 | ns | tt | 249.11 | 249.11 | met |
+| Worst hold slack at the fast corner | at least 0 | 0.0788 | ns | tt | 0.0788 | 0.0788 | met |
+| Clocks from the first edge after reset to cal_done, whole circuit | at least 790, at most 790 | 790 | count | tt | 790 | 790 | met on the schematic |
+| Comparator decision's distance from its rail at the sampling edge, worst bit | at least 0, at most 10 | 0 | % | tt | 0 | 0 | met on the schematic |
+| Comparator decision settled before the sampling edge, worst bit | at least 30 | 306.4 | ns | slow | 306.4 | 308 | met on the schematic |
+| Slave's input common mode against vcm when the mux hands it to the DAC, largest magnitude | at least 0, at most 300 | 9.79 | mV | tt | 9.79 | 18.71 | met on the schematic |
+| Slave's input common mode against vcm when the mux returns it to the signal and the DAC powers down, largest magnitude | at least 0, at most 300 | 7.358 | mV | tt | 7.358 | 54.481 | met on the schematic |
+| Lowest -3 dB frequency with the word held from the other temperature end, transistors | at least 192, at most 208 | 196.7 | kHz | fast | 196.7 | 197.31 | met on the schematic |
+| Highest -3 dB frequency with the word held from the other temperature end, transistors | at least 192, at most 208 | 202.75 | kHz | fast | 202 | 202.75 | met on the schematic |
+| Largest \|VGS\| or \|VGD\| of an sg13_lv device, power-up in either order and lock | at least 0, at most 1.65 | 1.3806 | V | fast | 1.3806 | 1.3806 | met on the schematic |
 | Largest \|VDS\| of an sg13_lv device, power-up in either order and lock | at least 0, at most 2 | 1.5129 | V | fast | 1.5129 | 1.5129 | met on the schematic |
-| Largest \|VGS\| or \|VGD\| of an sg13_hv device, power-up in either order and lock | at least 0, at most 3.3 | 3.4193 | V | fast | 3.4193 | 3.4193 | missed on the schematic |
-| Largest \|VDS\| of an sg13_hv device, power-up in either order and lock | at least 0, at most 5.3 | 3.5973 | V | fast | 3.5973 | 3.5973 | met on the schematic |
-| Largest \|VDB\| or \|VSB\| of any MOS device, power-up in either order and lock | at least 0, at most 12 | 3.7629 | V | fast | 3.7629 | 3.7629 | met on the schematic |
-| Core gain at 200 kHz, 0.15 V peak a side against small signal, magnitude, calibrated vc | at least 0, at most 0.3 | 0.2949 | % | tt | 0.2657 | 0.2949 | met on the schematic |
-| Core gain at 200 kHz, 0.15 V peak a side against small signal, magnitude, lowest vc of the search | at least 0, at most 0.3 | 0.0119 | % | fast temp=-40 | 0.0119 | 0.0119 | met on the schematic |
+| Largest \|VGS\| or \|VGD\| of an sg13_hv device, power-up in either order and lock | at least 0, at most 3.3 | 3.4184 | V | fast | 3.4184 | 3.4184 | missed on the schematic |
+| Largest \|VDS\| of an sg13_hv device, power-up in either order and lock | at least 0, at most 5.3 | 3.598 | V | fast | 3.598 | 3.598 | met on the schematic |
+| Largest \|VDB\| or \|VSB\| of any MOS device, power-up in either order and lock | at least 0, at most 12 | 3.7742 | V | fast | 3.7742 | 3.7742 | met on the schematic |
+| Core gain at 200 kHz, 0.15 V peak a side against small signal, magnitude, calibrated vc | at least 0, at most 0.3 | 0.2947 | % | tt | 0.2653 | 0.2947 | met on the schematic |
+| Core gain at 200 kHz, 0.15 V peak a side against small signal, magnitude, lowest vc of the search | at least 0, at most 0.3 | 0.0126 | % | fast temp=-40 | 0.0126 | 0.0126 | met on the schematic |
 | Small-tone transient against AC in the compression bench, its own error, magnitude | at least 0, at most 0.05 | 0.0037 | % | fast | 0.0037 | 0.0044 | met on the schematic |
 | Small-tone transient against AC at the lowest vc, the compression bench's own error, magnitude | at least 0, at most 0.05 | 0.0019 | % | fast temp=-40 | 0.0019 | 0.0019 | met on the schematic |
-| THD, 800 mVpp differential at 10 kHz, lowest vc of the search | at most -60 | -61.71 | dB | fast temp=-40 | -61.71 | -61.71 | met on the schematic |
-| Core passband gain error from mismatch, 3 sigma about the mean | at least 0, at most 0.5 | -2.0042 | % | tt, 3sigma of 30 samples | -2.0042 | 0.85417 | missed on the schematic |
-| Core passband gain error from mismatch at the lowest vc, 3 sigma about the mean | at least 0, at most 0.5 | -2.6021 | % | fast temp=-40, 3sigma of 30 samples | -2.6021 | 1.8005 | missed on the schematic |
-| Replica resistance set by the master loop against 1/(f C_X) at the same corner, magnitude, worst of codes 0, 16 and 31 | at least 0, at most 1 | 0.0751 | % | tt temp=85 | 0.0751 | 0.4189 | met on the schematic |
-| Peak-to-peak of the integrator's sawtooth at the replica's gates, worst of codes 0, 16 and 31 | at least 0, at most 70 | 65.492 | mV | fast temp=-40 | 22.531 | 65.492 | met on the schematic |
-| Rejection from vddh to vc, least over 1 kHz to 1 MHz, on the averaged master | at least 30 | 78.472 | dB | fast temp=85 | 78.472 | 81.559 | met on the schematic |
-| Rejection from vddh to vc at 200 kHz, on the clocked master at code 16 | at least 30 | 82.27 | dB | fast temp=85 | 82.27 | 92.963 | met on the schematic |
-| Peak-to-peak ripple on vc after the filter at code 16 | at least 0, at most 2 | 0.0413 | mV | slow temp=85 | 0.0413 | 0.2364 | met on the schematic |
-| Master loop time constant after the trim step to code 31, longer of the 63 % time and the tail's own constant | at least 0, at most 6 | 0.6489 | us | fast temp=-40 | 0.6489 | 2.2777 | met on the schematic |
-| DAC output common mode against vcm with the tone running | at least 0, at most 3 | 0.38219 | mV | tt | 0.38219 | 1.5279 | met on the schematic |
-| Least Vds beyond Vdsat of the DAC's saturated devices over the tone, at every corner | at least 50 | 62.749 | mV | fast | 62.749 | 82.537 | met on the schematic |
-| tapp peak-to-peak over its fundamental's, as a deviation from a clean 16-step staircase's 1.0064 | at least 0, at most 0.3 | 0.067807 | % | slow | 0.067807 | 0.14771 | met on the schematic |
-| tapn peak-to-peak over its fundamental's, as a deviation from a clean 16-step staircase's 1.0064 | at least 0, at most 0.3 | 0.0023889 | % | slow | 0.0023889 | 0.037374 | met on the schematic |
-| On-resistance of the input mux's DAC-path switches, largest over the tone | at least 0, at most 130 | 108.53 | Ohm | fast | 90.487 | 108.53 | met on the schematic |
-| Hold-node reading of output against tap peak-to-peak, less the true difference, worst over vc swept either side of 200 kHz, in % of the tap's peak-to-peak | at least 0, at most 0.3 |  | % |  |  |  | not measured |
-| Change of the output over tap ratio at the lower vc of the detection sweep, the slave's corner moved by at least 5 % | at least 5 |  | % |  |  |  | not measured |
-| Change of the output over tap ratio at the higher vc of the detection sweep, the slave's corner moved by at least 5 % | at least 5 |  | % |  |  |  | not measured |
-| Detectors' reading of a change of peak-to-peak over the true change, from the ends of the detection sweep | at least 0.5, at most 1.05 |  |  |  |  |  | not measured |
+| THD, 800 mVpp differential at 10 kHz, lowest vc of the search | at most -60 | -61.66 | dB | fast temp=-40 | -61.66 | -61.66 | met on the schematic |
+| Core passband gain error from mismatch, 3 sigma about the mean | at least 0, at most 0.5 | -2.0262 | % | tt, 3sigma of 30 samples | -2.0262 | 1.3917 | missed on the schematic |
+| Core passband gain error from mismatch at the lowest vc, 3 sigma about the mean | at least 0, at most 0.5 | -2.6161 | % | fast temp=-40, 3sigma of 30 samples | -2.6161 | 2.6118 | missed on the schematic |
+| Replica resistance set by the master loop against 1/(f C_X) at the same corner, magnitude, worst of codes 0, 16 and 31 | at least 0, at most 1 | 0.1233 | % | tt temp=85 | 0.1233 | 0.3542 | met on the schematic |
+| Peak-to-peak of the integrator's sawtooth at the replica's gates, worst of codes 0, 16 and 31 | at least 0, at most 70 | 58.45 | mV | fast temp=-40 | 20.04 | 58.45 | met on the schematic |
+| Rejection from vddh to vc, least over 1 kHz to 1 MHz, on the averaged master | at least 30 | 76.29 | dB | fast temp=85 | 76.29 | 79.188 | met on the schematic |
+| Rejection from vddh to vc at 200 kHz, on the clocked master at code 16 | at least 30 | 77.122 | dB | fast temp=85 | 77.122 | 83.395 | met on the schematic |
+| Peak-to-peak ripple on vc after the filter at code 16 | at least 0, at most 2 | 0.036 | mV | slow temp=85 | 0.036 | 0.2187 | met on the schematic |
+| Master loop time constant after the trim step to code 31, longer of the 63 % time and the tail's own constant | at least 0, at most 6 | 0.6408 | us | fast temp=-40 | 0.6408 | 2.2715 | met on the schematic |
+| DAC output common mode against vcm with the tone running | at least 0, at most 3 | 0.38058 | mV | tt | 0.38058 | 1.5261 | met on the schematic |
+| Least Vds beyond Vdsat of the DAC's saturated devices over the tone, at every corner | at least 50 | 62.765 | mV | fast | 62.765 | 82.536 | met on the schematic |
+| tapp peak-to-peak over its fundamental's, as a deviation from a clean 16-step staircase's 1.0064 | at least 0, at most 0.3 | 0.070359 | % | slow | 0.070359 | 0.14954 | met on the schematic |
+| tapn peak-to-peak over its fundamental's, as a deviation from a clean 16-step staircase's 1.0064 | at least 0, at most 0.3 | 0.0022889 | % | slow | 0.0022889 | 0.037682 | met on the schematic |
+| On-resistance of the input mux's DAC-path switches, largest over the tone | at least 0, at most 130 | 108.52 | Ohm | fast | 90.5 | 108.52 | met on the schematic |
+| Hold-node reading of output against tap peak-to-peak, less the true difference, worst over vc swept either side of 200 kHz, in % of the tap's peak-to-peak | at least 0, at most 0.3 | 0.28864 | % | tt | 0.22779 | 0.28864 | met on the schematic |
+| Change of the output over tap ratio at the lower vc of the detection sweep, the slave's corner moved by at least 5 % | at least 5 | 8.812 | % | fast | 8.812 | 10.059 | met on the schematic |
+| Change of the output over tap ratio at the higher vc of the detection sweep, the slave's corner moved by at least 5 % | at least 5 | 7.4099 | % | fast | 7.4099 | 8.3038 | met on the schematic |
+| Detectors' reading of a change of peak-to-peak over the true change, from the ends of the detection sweep | at least 0.5, at most 1.05 | 0.7264 |  | tt | 0.7264 | 0.75328 | met on the schematic |
+| Calibrated -3 dB frequency within 0.6 percent of 200 kHz, whole circuit without mismatch | at least 198.8, at most 201.2 | 198.72 | kHz | slow | 198.72 | 200.7 | missed on the schematic |
+| Replica resistance set by the master loop against 1/(f C_X) at code 16, sigma over mismatch draws | at most 1.5 |  | % |  |  |  | not measured |
 
 ## Ports
 
@@ -128,25 +134,27 @@ means that every failure is on the list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make calibrate` | Draws lpf_core, runs the whole circuit's power-up calibration at the typical corner, shows each trial word as it runs, and prints the calibrated -3 dB frequency, the code and Vc (about 23 CPU-minutes) |
+| `make calibrate` | Draws lpf_core, runs the whole circuit's power-up calibration at the typical corner, shows each trial word as it runs, and prints the calibrated -3 dB frequency, the code and Vc (about 17 to 21 CPU-minutes) |
 | `make layout` | Draws lpf_core into build/gds/lpf_core.gds |
 | `make picture` | Draws the GDS, then its picture into doc/lpf_core_layout.png |
 | `make test` | Runs the unit tests, draws lpf_core, then `signoff run signoff/lpf_core.toml` and `signoff run signoff/tuned_lowpass.toml` |
 | `make logic` | Runs the logic testbench in Icarus |
 | `make crossings` | Runs each block's shortest benches and two calibrations where the corners cross, outside CI, and writes doc/crossings.rst (about 110 CPU-minutes) |
+| `make master-spread` | Runs the master at code 16 over 20 draws at tt with the mismatch of one block at a time and prints vc and the replica's tracking error for each (about 40 CPU-minutes) |
 
 `.ci/run` installs the Python packages, prints `signoff/pending` and calls `make test`.
-On a clean clone with an empty HOME (commit ddf5a8c) it took 29.6 minutes on 8 cores and 194.5
-CPU-minutes (11602 s user, 69 s system), and ended SIGNOFF FAIL for the two slow-corner runs
-described under Results. That is over the 150 CPU-minute budget, so `signoff/pending` lists it.
+On a clean clone with an empty HOME (commit 7aea0dd) it took 12,680 s user and 78 s system
+(212.6 CPU-minutes) and 46.9 minutes on 8 cores, with other runs sharing the machine, and ended
+SIGNOFF FAIL for the model bench described under Results. That is over the 150 CPU-minute
+budget, so `signoff/pending` lists it, with three attempts under doc/attempts.
 
-The whole-circuit calibration with lpf_core's extraction took 22.6 CPU-minutes at tt and 23.1 at
-fast on one ngspice thread (`signoff sim -j 1 signoff/tuned_lowpass.toml calibration`), against
-13.3 to 13.8 with lpf_core's schematic. That is over the 15-minute target, so `signoff/pending`
-lists it, with the profile under doc/attempts. The three corners run side by side in CI. A whole
+The whole-circuit calibration with lpf_core's extraction took 16.7 to 18.8 CPU-minutes a corner
+on one ngspice thread with two to four other runs on the machine (`signoff sim -j 1
+signoff/tuned_lowpass.toml calibration`), against a 15-minute target, so `signoff/pending` lists
+it, with the profile under doc/attempts. The three corners run side by side in CI. A whole
 calibration prints, for each bit, the trial word, the compared difference at the latch and the
 decision's level and settling at the edge that samples it, and it fails unless cal_done rises
-exactly 982 clocks after the first clock edge after reset.
+exactly 790 clocks after the first clock edge after reset.
 
 ## Layout of the repository
 
