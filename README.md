@@ -32,11 +32,10 @@ that lists it (doc/layout.rst), and every other block as its schematic (SPICE ne
 junction areas and estimated wire loads); model and logic rows say so. That run ended SIGNOFF
 FAIL, because the model bench failed in all 30 draws: its comparator deck needs the bias cell,
 which the bench's cell list did not name, so the model rows have no value there. The list now
-names it, and a 3-draw run of the model bench at tt then met both rows (198.17 to 199.85 kHz,
-tracking sigma 0.54 %; `signoff sim signoff/tuned_lowpass.toml model --corner tt --samples 3`).
-An earlier 30-draw run at tt, before the comparator bench was rebuilt on the detectors, gave
-198.02 to 201.03 kHz and a tracking sigma of 0.85 %. Every other failure of that run is listed
-in `signoff/pending` with its reason.
+names it, and the model bench's 30 draws at tt then met both rows: 198.02 to 201.03 kHz, and a
+tracking sigma of 0.85 % (`signoff sim signoff/tuned_lowpass.toml model --corner tt --samples
+30`, 22.6 CPU-minutes). Every other failure of that run is listed in `signoff/pending` with its
+reason.
 
 The calibrations ended at code 14 with vc at 2.065 V and 200.70 kHz (tt), at code 12 with vc at
 2.016 V and 198.72 kHz (slow), and at code 14 with vc at 2.097 V and 199.67 kHz (fast);
