@@ -6,7 +6,7 @@ CORE_CONFIG := signoff/lpf_core.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all calibrate test unit logic layout picture signoff crossings master-spread clean
+.PHONY: all calibrate test unit logic layout picture signoff crossings master-spread mc-residual plots clean
 
 all: test
 
@@ -49,6 +49,16 @@ crossings: layout
 # (about 40 CPU-minutes, 2 jobs at once)
 master-spread:
 	signoff sim scripts/master_spread.toml master_split --corner tt --samples 20 -j 2
+
+# The model over 10,000 draws from the spreads of the model bench's 30 draws at tt, outside CI
+# (about 25 CPU-minutes, 3 jobs at once)
+mc-residual:
+	signoff sim $(CONFIG) model --corner tt --samples 30 -j 3
+	$(PYTHON) scripts/mc_residual.py
+
+# The datasheet's plots from the sign-off's run folders, which `make test` leaves under build/signoff
+plots:
+	$(PYTHON) scripts/datasheet_plots.py
 
 clean:
 	rm -rf build spec

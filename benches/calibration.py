@@ -26,6 +26,14 @@ STROBE_CLOCKS = [clocks - 1 for clocks in DECISION_CLOCKS]
 STROBE_MARGIN_S = 10e-9
 
 
+# probes of the whole-circuit transient, in the order of calibration.txt's columns
+COLUMNS = ["time", "cal_done", "trim0", "trim1", "trim2", "trim3", "trim4", "vc", "i_vdd", "i_vddh",
+           "clk", "rst_n", "cmp_out", "cmp_latch", "max_out", "max_tap", "min_out", "min_tap"]
+PROBES = ("v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.vc) i(vvdd) i(vvddh) "
+          "v(clk) v(rst_n) v(xdut.cmp_out) v(xdut.cmp_latch) "
+          "v(xdut.max_out) v(xdut.max_tap) v(xdut.min_out) v(xdut.min_tap)")
+
+
 def ac_deck(env, vc):
     lines = [
         spice.deck_head(env, "Slave filter response at the calibrated control voltage"),
@@ -131,16 +139,11 @@ def main():
     logic = whole.compile_logic(workdir)
 
     # whole-circuit transient
-    columns = ["time", "cal_done", "trim0", "trim1", "trim2", "trim3", "trim4", "vc", "i_vdd", "i_vddh",
-               "clk", "rst_n", "cmp_out", "cmp_latch", "max_out", "max_tap", "min_out", "min_tap"]
-    probes = ("v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.vc) i(vvdd) i(vvddh) "
-              "v(clk) v(rst_n) v(xdut.cmp_out) v(xdut.cmp_latch) "
-              "v(xdut.max_out) v(xdut.max_tap) v(xdut.min_out) v(xdut.min_tap)")
     strobes = strobe_times()
     deck = whole.transient_deck(env, logic, "Power-up calibration of the tuned low-pass filter",
-                                RESET_RELEASE_US, STOP_US, probes, "calibration.txt", fine_times=strobes)
+                                RESET_RELEASE_US, STOP_US, PROBES, "calibration.txt", fine_times=strobes)
     spice.run(deck, "calibration", workdir, timeout=3600, progress="cosim:")
-    table = spice.read_table(workdir / "calibration.txt", columns)
+    table = spice.read_table(workdir / "calibration.txt", COLUMNS)
     table["vdd"] = supply
     time = table["time"]
 

@@ -157,8 +157,10 @@ xmtcn dacn ib tzn vss sg13_lv_nmos w=17.44u l=0.5u ng=8 as=4.033p ad=3.227p ps=2
 * so a proportional loop of about 2 mS with 4 pF per output holds the common mode up to 15 MHz.
 * The slow loop still sets the DC level against vcm.
 * feed-forward across the sense resistors, so the sense node is not a pole
-xcfp dacp cms cap_cmim w=8.2u l=8.2u
-xcfn dacn cms cap_cmim w=8.2u l=8.2u
+* About 0.4 pF each, twice the input gates on cms. At 0.1 pF the divider's pole and zero sat
+* at 4 and 8 MHz, under the loop's 9 MHz unity, and left 54.6 deg at fast.
+xcfp dacp cms cap_cmim w=16.3u l=16.3u
+xcfn dacn cms cap_cmim w=16.3u l=16.3u
 * 20 uA tail, twice the reference
 xmft ftail nbias vss vss sg13_lv_nmos w=65.4u l=1u ng=30 as=12.906p ad=12.099p ps=81.60u pd=76.50u
 * wide pair in weak inversion for gm near 300 uS at 10 uA

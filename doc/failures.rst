@@ -328,3 +328,12 @@ Tone ripple in the hand-over bench's settling read
    tone runs the output common mode carries about 0.5 mV peak-to-peak at the tone and its second
    harmonic, more than the 0.2 mV band. Settling is now read on the mean over one tone period
    while the tone runs.
+
+DAC common-mode loop short of margin at fast
+   The first loop-gain run of the DAC's common-mode loop, broken where the sense node meets both
+   amplifiers' gates, gave 58.2, 62.3 and 54.6 deg at tt, slow and fast. The 0.1 pF feed-forward
+   capacitors across the 200 kOhm sense resistors left a pole and a zero of the divider at about
+   4 and 8 MHz, under the loop's 9 MHz unity. With 0.4 pF each the margin is 68.9, 70.1 and
+   67.3 deg (signoff sim dac_loop), and the DAC bench's rows move by less than 0.01 of their
+   limits.
+
