@@ -22,7 +22,7 @@ def value(text):
 def read_devices(name):
     devices = {}
     for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines():
-        fields = line.split()
+        fields = line.split(";")[0].split()
         if not fields or not fields[0].startswith("x"):
             continue
         sizes = {key: value(text) for key, text in (field.split("=") for field in fields if "=" in field)}
@@ -225,6 +225,19 @@ def resistor(drawing, x, y, w, l):
     return (snap(x + w / 2), snap(y - 0.28)), (snap(x + w / 2), snap(y + l + 0.28))
 
 
+def resistor_chain(drawing, x, y, w, segment, count, net):
+    """COUNT rppd segments in series, joined at alternate ends; returns their heads and the next x"""
+    chain = []
+    for _ in range(count):
+        chain.append(resistor(drawing, x, y, w, segment))
+        x += w + 1.5
+    for i in range(count - 1):
+        end = 0 if i % 2 == 0 else 1
+        (xa, ya), (xb, _) = chain[i][end], chain[i + 1][end]
+        drawing.box("Metal1", min(xa, xb) - 0.2, ya - 0.15, max(xa, xb) + 0.2, ya + 0.15, f"{net}{i}")
+    return chain, x
+
+
 def capacitor(drawing, x, y, size, top_net, bottom_net, side, strap_at=0.3, tab_at=0.7):
     """cap_cmim unit whose plates are brought out on one side (+1 up, -1 down).
 
@@ -340,20 +353,13 @@ def draw_opamp(drawing, x0, y0, ports, prefix):
     x += rz["w"] + 3.0
     sense = []
     for side in ("rs1", "rs2"):
-        chain = []
-        for _ in range(SENSE_SEGMENTS):
-            chain.append(resistor(drawing, x, y, rs["w"], segment))
-            x += rs["w"] + 1.5
+        chain, x = resistor_chain(drawing, x, y, rs["w"], segment, SENSE_SEGMENTS, f"{prefix}.{side}_")
         sense.append(chain)
         x += 1.5
     heads["rz2"] = resistor(drawing, x, y, rz["w"], rz["l"])
     sense[1].reverse()
     chE = Channel(drawing, y + max(segment, rz["l"]) + 2.0, [net(n) for n in ("outp", "outn", "cms", "z1", "z2")])
     for chain, output in zip(sense, ("outp", "outn")):
-        for i in range(SENSE_SEGMENTS - 1):
-            end = 0 if i % 2 == 0 else 1
-            (xa, ya), (xb, _) = chain[i][end], chain[i + 1][end]
-            drawing.box("Metal1", min(xa, xb) - 0.2, ya - 0.15, max(xa, xb) + 0.2, ya + 0.15, f"{prefix}.{output}_rs{i}")
         chE.drop(net(output), *chain[0][1])
         chE.drop(net("cms"), *chain[-1][1])
     chE.drop(net("z1"), *heads["rz1"][1])
@@ -485,15 +491,16 @@ def build():
     return drawing
 
 
-def main():
+def write(name, build):
+    """Draw a cell into build/gds/NAME.gds, and stop if two nets' wires come too close"""
     out = ROOT / "build" / "gds"
     out.mkdir(parents=True, exist_ok=True)
-    print("drawing lpf_core", flush=True)
+    print(f"drawing {name}", flush=True)
     drawing = build()
     problems = drawing.check_shorts()
     for problem in problems[:40]:
         print("short or spacing:", problem)
-    path = out / "lpf_core.gds"
+    path = out / f"{name}.gds"
     drawing.layout.write(str(path))
     box = drawing.top.dbbox()
     print(f"wrote {path.relative_to(ROOT)}, {box.width():.1f} um x {box.height():.1f} um", flush=True)
@@ -502,4 +509,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    write("lpf_core", build)
