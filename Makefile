@@ -28,9 +28,11 @@ unit:
 logic:
 	signoff sim $(CONFIG) logic
 
-# lpf_core's GDS
+# GDS of the drawn cells, one script at a time
+DRAWN := lpf_core input_mux master_filter
+
 layout:
-	$(KLAYOUT_PYTHON) layout/lpf_core.py
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
 
 # The committed picture of the layout, made after a layout change
 picture: layout

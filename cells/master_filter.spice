@@ -7,5 +7,4 @@ xr1 in mid vss rppd w=0.5u l=480u b=0 ; 250 kOhm
 xc1 mid vss cap_cmim w=51.6u l=51.6u ; 4 pF
 xr2 mid out vss rppd w=0.5u l=480u b=0 ; 250 kOhm
 xc2 out vss cap_cmim w=36.5u l=36.5u ; 2 pF, the slave's gates add about 2 pF
-xw1 mid vss cparasitic c=20f
 .ends master_filter
