@@ -34,9 +34,9 @@ DRAWN := lpf_core input_mux master_filter
 layout:
 	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
 
-# The committed picture of the layout, made after a layout change
+# The committed pictures of the layouts, made after a layout change
 picture: layout
-	$(KLAYOUT_PYTHON) layout/plot.py
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/plot.py $$cell || exit 1; done
 
 # The drawn core is signed off on its own configuration first.
 signoff: layout
