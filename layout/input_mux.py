@@ -1,6 +1,6 @@
 # input_mux layout
 
-from lpf_core import Channel, Drawing, Mos, mos, read_devices, snap, write
+from lpf_core import Channel, Drawing, Mos, label_ports, mos, read_devices, snap, write
 
 MUX = read_devices("input_mux")
 
@@ -47,10 +47,7 @@ def build():
         for terminal, fraction in zip("gds", fractions):
             channel.drop(device.nets[terminal], device.at(fraction, terminal), device.bars[terminal])
     channel.finish()
-
-    # Label the ports at the left end of their tracks
-    for name in PORTS:
-        drawing.label(name, min(channel.reach[name]), channel.tracks[name])
+    label_ports(drawing, channel, PORTS)
     return drawing
 
 

@@ -485,10 +485,14 @@ def build():
     for channel in opamp1["channels"] + opamp2["channels"] + [branches["channel"], top]:
         channel.finish()
 
-    # Label the ports at the left end of their tracks
-    for name in PORTS:
-        drawing.label(name, min(top.reach[name]), top.tracks[name])
+    label_ports(drawing, top, PORTS)
     return drawing
+
+
+def label_ports(drawing, channel, ports):
+    """Label each port at the left end of its track"""
+    for name in ports:
+        drawing.label(name, min(channel.reach[name]), channel.tracks[name])
 
 
 def write(name, build):

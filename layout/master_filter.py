@@ -1,6 +1,6 @@
 # master_filter layout
 
-from lpf_core import Channel, Drawing, capacitor, read_devices, resistor_chain, snap, write
+from lpf_core import Channel, Drawing, capacitor, label_ports, read_devices, resistor_chain, snap, write
 
 FILTER = read_devices("master_filter")
 # Split each resistor into straight segments. An even count keeps both ends at the top.
@@ -25,11 +25,10 @@ def build():
         segment = snap(device["l"] / SEGMENTS)
         chains[name], x = resistor_chain(drawing, x, y, device["w"], segment, SEGMENTS, f"{name}_")
         x += 1.5
-    height = snap(FILTER["r1"]["l"] / SEGMENTS)
     drawing.pcell("ptap1", xc - 1.5, tap, w=f"{snap(x - xc):g}u", l="1u")
 
     # Place the capacitors with their tops level with the resistors'
-    top = y + height
+    top = y + segment
     channel = Channel(drawing, top + 5.6, NETS)
     x += 3.0
     for name, top_net, bottom_net in (("c1", "mid", "vss"), ("c2", "out", "vss")):
@@ -45,10 +44,7 @@ def build():
         channel.drop(last, *chains[name][-1][1])
     channel.drop("vss", xc - 1.0, tap + 0.5)
     channel.finish()
-
-    # Label the ports at the left end of their tracks
-    for name in PORTS:
-        drawing.label(name, min(channel.reach[name]), channel.tracks[name])
+    label_ports(drawing, channel, PORTS)
     return drawing
 
 
