@@ -1,15 +1,18 @@
-Layout of lpf_core
-==================
+Layout of lpf_core and its neighbours
+=====================================
 
 The slave biquad, lpf_core, is drawn with its two opamps by ``layout/lpf_core.py``, a KLayout
 Python script that places the kit's PCells one at a time and draws every wire itself. It reads
 each device size from ``cells/core_ota.spice``, ``core_cmsense.spice``, ``rmos_branch.spice``,
 ``rmos_q.spice`` and ``lpf_core.spice``, so a size change in a schematic needs no edit of the
 script. Rows are packed from the device widths, so you must still run DRC and LVS after a change.
+The core's two neighbours in the THD bench, input_mux and master_filter, are drawn by
+``layout/input_mux.py`` and ``layout/master_filter.py``, which import the same drawing functions
+and read their sizes the same way.
 
 .. image:: lpf_core_layout.png
 
-The picture is made by ``layout/plot.py`` (``make picture``) from the GDS that ``make layout`` writes, and its
+Each picture is made by ``layout/plot.py`` (``make picture``) from the GDS that ``make layout`` writes, and its
 caption names the commit of the script that drew it.
 
 Floorplan
@@ -161,31 +164,123 @@ Changes made for the layout
      - fewer devices in the extraction; W and L are unchanged
    * - rs1 and rs2 drawn as ten 38.5 um rppd segments in series
      - an even count keeps both ends at the top; LVS merges them to 385 um
+   * - Estimated wire loads removed from input_mux.spice and master_filter.spice
+     - as for lpf_core
+   * - Junction perimeters of the input mux's switches taken from the drawn strips (ps = 38.12 um,
+       pd = 25.52 um)
+     - the sums that Magic extracts, as in core_ota.spice; the areas were already those
+   * - master_filter's resistors drawn as eight 60 um rppd segments each
+     - the cell is 72 um tall instead of about 480 um; LVS merges them to 480 um
 
 ``benches/loop_gain_core.sp`` copies the core device for device, so its slave capacitors are the
 same units. It keeps its own estimated wire loads because it runs on schematics.
 
+Input multiplexer
+-----------------
+
+.. image:: input_mux_layout.png
+
+The four sg13_hv_nmos switches (24 um by 0.6 um in four 6 um fingers) stand in one row under one
+ThickGateOx region, with a substrate tap below them and a channel of nine Metal3 tracks below the
+tap. Every terminal comes down to its track on Metal2, and the ports are labelled at the left ends
+of their tracks. The cell is 32.5 um by 19.9 um (645 um2, the lvs run's ``input_mux.area_um2``).
+The row is, left to right:
+
+    dummy, msp, mdp, mdn, msn, dummy
+
+The signal switches are placed outside and the DAC switches inside, so both paths are centred on
+the row and a linear gradient across it moves the on-resistance of both paths alike. That is the
+match that the calibration needs, because the fully differential core's gain follows the sum of
+its two sides' source resistances. A difference between the p and n switches of one path changes
+that gain only to second order. The dummies are single 6 um fingers with every terminal on vss,
+which LVS drops. They are needed because the signal switches would otherwise be the only ones
+with an open side.
+
+In the extraction the wiring adds 4.0 fF to inp, 4.0 fF to dacp, 3.8 fF to inn and 3.9 fF to
+dacn, and 7.9 fF to outp and 7.8 fF to outn, each summed over its couplings to every other net.
+
+Ripple filter on vc
+-------------------
+
+.. image:: master_filter_layout.png
+
+Each 480 um rppd resistor is drawn as eight 60 um segments, joined at alternate ends so that both
+of its ends are at the top. The sixteen segments stand in one row over a substrate tap. c1
+(51.6 um) and c2 (36.5 um) are single MIM units to the right, with their top plates on mid and out
+and their bottom plates on vss, as in the schematic. A channel of four Metal3 tracks runs above.
+The cell is 134.2 um by 71.9 um (9,648 um2, ``master_filter.area_um2``).
+
+Nothing in the filter is matched. It carries no DC current and sits outside the master's loop,
+so its values set only the ripple and the delay on vc.
+
+The extraction keeps every segment as a kit rppd device (w = 0.5 um, l = 60 um), so the resistors
+keep their resistance, from the kit's model, and LVS merges the segments back into the
+schematic's 480 um. Each segment adds two contact heads. In an operating-point run of the kit's
+rppd at tt and 25 C, eight 60 um segments gave 244.87 kOhm against 243.89 kOhm for one 480 um
+device (0.40 % more).
+
+Magic also gives the body of each segment a node of its own, with about 7 fF to vss and small
+couplings to its neighbours. These 16 nodes have no DC path, so signoff ties each of them to ground
+through 1e15 Ohm. They hold 117.7 fF of the 155.2 fF of wiring that the pex check reports, and
+that capacitance does not load the filter. The kit's rppd model gives the body's capacitance to
+the substrate instead, as in lpf_core's branches. The rest of the wiring is 15.4 fF from mid to
+vss, 13.6 fF from out to vss and 2.8 fF between mid and out, whose tracks run side by side.
+
 Building and checking
 ---------------------
 
-You build the GDS with ``make layout`` and the picture with ``make picture``. The script needs the KLayout Python module
-(``$PYTHON_EXE``) and the PDK's PCells, which it loads from ``$PDK_ROOT``. The GDS is written to
-``build/gds/lpf_core.gds`` and is never committed.
+You build the three GDS files with ``make layout`` and their pictures with ``make picture``. The
+scripts need the KLayout Python module (``$PYTHON_EXE``) and the PDK's PCells, which they load from
+``$PDK_ROOT``. Each GDS is written to ``build/gds/CELL.gds`` and is never committed.
 
-``signoff run signoff/lpf_core.toml`` runs the kit's KLayout DRC deck, LVS, the capacitance-only
-extraction, the THD row on the extraction at tt, slow and fast, and the planted layout fault. It
+``signoff run signoff/lpf_core.toml`` runs the kit's KLayout DRC deck, LVS and the
+capacitance-only extraction on all three cells, the THD row on their extractions at tt, slow and
+fast, and the planted layout fault. It
 takes about a minute on one ngspice thread. In the main configuration, lpf_core's ``layout`` key
 makes every bench that lists lpf_core simulate the extraction: thd, thd_lowest, noise,
 compression, gain, calibration, startup, drift, stress and the model's bench.
 
-The THD row of this configuration stays open because its bench drives the core through the input
-multiplexer and sets vc through the master's ripple filter, and those two blocks are not drawn yet.
+The THD bench drives the core through the input multiplexer and sets vc through the master's
+ripple filter. This configuration gives both their layouts, so the bench simulates all three
+extractions. The main configuration gives a layout to lpf_core only, so input_mux and
+master_filter run there as their schematics, which no longer carry estimated wire loads.
 
 The planted fault, ``tests/faults/damping_branch_wire.patch``, wires the second damping branch to
 o1p instead of o1n. LVS must report unmatched nets.
 
 Results
 -------
+
+The THD row of ``signoff/lpf_core.toml`` on the extractions of all three cells, from the GDS of
+the scripts at commit 656b8ec, is given below. Each corner is one ``signoff sim
+signoff/lpf_core.toml thd --corner C -j 1`` run, and the CPU time is ngspice's as the bench prints
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vc, V
+     - THD, dB
+     - Limit, dB
+     - ngspice CPU time
+   * - tt
+     - 2.0629
+     - -79.00
+     - -60
+     - 20.6 s
+   * - slow
+     - 2.0189
+     - -72.12
+     - -60
+     - 21.0 s
+   * - fast
+     - 2.0978
+     - -80.94
+     - -60
+     - 18.0 s
+
+These agree within 0.01 dB with the figures below, where lpf_core alone was extracted.
 
 Each figure below comes from one ``signoff sim -j 1`` run of the named bench on
 ``signoff/tuned_lowpass.toml``. Extraction figures are from the GDS of the script at commit
@@ -327,6 +422,6 @@ The THD at the lowest vc has about 1.7 dB of margin, on the schematic too.
 Not done
 --------
 
-Wire resistance is not extracted, and antenna and density rules are not run. The block has no
-LEF. Each opamp is about 128 um wide because every row is one line of devices, and the upper
+Wire resistance is not extracted, and antenna and density rules are not run. None of the three
+cells has a LEF. Each opamp is about 128 um wide because every row is one line of devices, and the upper
 channel's tracks run across the whole block.
