@@ -28,13 +28,15 @@ unit:
 logic:
 	signoff sim $(CONFIG) logic
 
-# lpf_core's GDS
-layout:
-	$(KLAYOUT_PYTHON) layout/lpf_core.py
+# GDS of the drawn cells, one script at a time
+DRAWN := lpf_core input_mux master_filter
 
-# The committed picture of the layout, made after a layout change
+layout:
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
+
+# The committed pictures of the layouts, made after a layout change
 picture: layout
-	$(KLAYOUT_PYTHON) layout/plot.py
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/plot.py $$cell || exit 1; done
 
 # The drawn core is signed off on its own configuration first.
 signoff: layout
