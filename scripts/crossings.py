@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/crossings.toml"
 
 # Each block's shortest benches, run at every crossing
-BLOCK_BENCHES = ["thd", "noise", "compression", "loop_gain", "startup", "dac", "comparator", "master",
-                 "detection"]
+BLOCK_BENCHES = ["thd", "noise", "compression", "loop_gain", "startup", "dac", "dac_loop", "comparator",
+                 "master", "detection"]
 
 # name, corner, --at settings, description
 CROSSINGS = [
@@ -44,6 +44,14 @@ def copy_tree(destination):
             target = destination / name
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(source, target)
+
+    # the drawn cells, which the benches run as their extractions
+    drawn = sorted((ROOT / "build" / "gds").glob("*.gds"))
+    if not drawn:
+        raise FileNotFoundError("no GDS under build/gds; run make layout first")
+    (destination / "build" / "gds").mkdir(parents=True, exist_ok=True)
+    for source in drawn:
+        shutil.copy2(source, destination / "build" / "gds" / source.name)
 
 
 def table_rows(path):
@@ -117,8 +125,9 @@ def main():
              "These runs put each block's shortest benches, and the whole-circuit calibration, where",
              "the corners cross: temperature and supply against the process corner, and passives",
              "against transistors. They are not part of CI. The tables below are written by",
-             f"scripts/crossings.py (make crossings) from one run on commit {commit}, on the schematic",
-             "netlists; a missed row is a miss of that crossing, not of the sign-off.", ""]
+             f"scripts/crossings.py (make crossings) from one run on commit {commit}, with lpf_core and",
+             "master_filter as their extractions and every other block as its schematic. A missed row",
+             "is a miss of that crossing, not of the sign-off.", ""]
     missed = 0
     for name, _, _, _ in jobs:
         rows, failure, minutes = results[name]
