@@ -43,9 +43,9 @@ signoff: layout
 	signoff run $(CORE_CONFIG); core=$$?; signoff run $(CONFIG) && exit $$core
 
 # Each block's shortest benches and two calibrations at the crossings of the corners, outside CI
-# (about 110 CPU-minutes, 4 jobs at once); writes doc/crossings.rst
+# (about 190 CPU-minutes, 3 jobs at once); writes doc/crossings.rst
 crossings: layout
-	$(PYTHON) scripts/crossings.py --jobs 4
+	$(PYTHON) scripts/crossings.py --jobs 3
 
 # The master's tracking error and vc over 20 draws at tt, with the mismatch of one block at a time
 # (about 40 CPU-minutes, 2 jobs at once)

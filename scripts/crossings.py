@@ -70,7 +70,8 @@ def run_job(job, workroot):
     name, corner, settings, benches = job
     folder = workroot / name
     copy_tree(folder)
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner]
+    # one ngspice run at a time in each job, so --jobs bounds the cores in use
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "-j", "1"]
     for setting in settings:
         command += ["--at", setting]
     start = time.time()
