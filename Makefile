@@ -1,12 +1,30 @@
 # Tuned low-pass filter
 
+.DEFAULT_GOAL := help
+
 PYTHON ?= python3
 CONFIG := signoff/tuned_lowpass.toml
 CORE_CONFIG := signoff/lpf_core.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all calibrate test unit logic layout picture signoff crossings master-spread mc-residual plots clean
+.PHONY: help all calibrate test unit logic layout picture signoff crossings master-spread mc-residual plots clean
+
+# List the targets with their run times
+help:
+	@echo "Targets (CPU time on one core; CI runs make test):"
+	@echo "  make calibrate      whole-circuit calibration at tt, prints code, vc and f-3dB (about 20 min)"
+	@echo "  make test           unit tests, layouts, then signoff run of both configurations (about 210 min)"
+	@echo "  make unit           unit tests of the measurement code (seconds)"
+	@echo "  make logic          logic testbench in Icarus (seconds)"
+	@echo "  make layout         draws lpf_core, input_mux and master_filter into build/gds (seconds)"
+	@echo "  make picture        layout pictures into doc/ (seconds)"
+	@echo "  make signoff        signoff run of both configurations, after make layout"
+	@echo "  make crossings      block benches and two calibrations at the corner crossings (about 190 min)"
+	@echo "  make master-spread  master at code 16 over 20 draws, one block's mismatch at a time (about 40 min)"
+	@echo "  make mc-residual    model bench over 30 draws, then the model over 10,000 draws (about 25 min)"
+	@echo "  make plots          datasheet plots from the run folders that make test leaves (seconds)"
+	@echo "  make clean          removes build/"
 
 all: test
 
