@@ -60,8 +60,10 @@ module cal_ctrl (
     wire reset_n = reset_sync[1];
 
     // Synchronise the external trim select, with the word delayed alike
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
+    // These flops are cleared by rst_n itself, so they fill during the reset synchroniser's two
+    // clocks and the sequencer never starts a search for trim_sel high from power-up.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             select_sync      <= 2'b00;
             external_word[0] <= '0;
             external_word[1] <= '0;
