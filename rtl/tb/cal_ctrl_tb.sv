@@ -9,6 +9,10 @@ module cal_ctrl_tb;
     localparam int SEARCH_CLOCKS = LOCK_CLOCKS + 5 * BIT_CLOCKS;
     localparam int HANDOVER_CLOCKS = 16;
     localparam int HANDBACK_CLOCKS = 16;
+    localparam int TRACE_CLOCKS = SEARCH_CLOCKS + HANDBACK_CLOCKS + 24;
+    localparam int SYNC_CLOCKS = 2;
+    // trim_ext passes two synchroniser flops, the code register and the output register
+    localparam int WORD_CLOCKS = 4;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -20,12 +24,16 @@ module cal_ctrl_tb;
     logic [3:0] dac_up, dac_down;
 
     int failures = 0;
+    logic [19:0] reference [TRACE_CLOCKS];
     int reset_unknown = 0;
     int target = 0;
 
     cal_ctrl dut (.*);
 
-    always #(PERIOD / 2) clk = ~clk;
+    // Clock, which a test can hold at either level
+    logic clock_enable = 1'b1;
+    logic clock_hold = 1'b0;
+    always #(PERIOD / 2) if (clock_enable || clk != clock_hold) clk = ~clk;
 
     // Filter model: the corner is above target when the trial code exceeds the right one
     assign cmp_out = (trim > target[4:0]);
@@ -37,13 +45,42 @@ module cal_ctrl_tb;
         end
     endtask
 
+    function automatic logic [19:0] packed_outputs();
+        return {trim, cal_done, cal_en, sel_dac, dac_up, dac_down, det_rst, det_sel, cmp_store, cmp_latch};
+    endfunction
+
     task automatic count_unknown(input string when);
-        logic [24:0] outputs;
-        outputs = {trim, cal_done, cal_en, sel_dac, dac_up, dac_down, det_rst, det_sel, cmp_store, cmp_latch};
+        logic [19:0] outputs;
+        outputs = packed_outputs();
         for (int index = 0; index < $bits(outputs); index++)
             if ($isunknown(outputs[index])) reset_unknown++;
         if ($isunknown(outputs)) $display("unknown output %b %s", outputs, when);
     endtask
+
+    // Compare each output with its expected value, one check an output
+    task automatic check_outputs(input logic [19:0] want, input string when);
+        logic [19:0] got;
+        got = packed_outputs();
+        check(got[19:15] === want[19:15], $sformatf("%s: trim %0d, want %0d", when, got[19:15], want[19:15]));
+        check(got[14] === want[14], $sformatf("%s: cal_done %b, want %b", when, got[14], want[14]));
+        check(got[13] === want[13], $sformatf("%s: cal_en %b, want %b", when, got[13], want[13]));
+        check(got[12] === want[12], $sformatf("%s: sel_dac %b, want %b", when, got[12], want[12]));
+        check(got[11:8] === want[11:8], $sformatf("%s: dac_up %b, want %b", when, got[11:8], want[11:8]));
+        check(got[7:4] === want[7:4], $sformatf("%s: dac_down %b, want %b", when, got[7:4], want[7:4]));
+        check(got[3] === want[3], $sformatf("%s: det_rst %b, want %b", when, got[3], want[3]));
+        check(got[2] === want[2], $sformatf("%s: det_sel %b, want %b", when, got[2], want[2]));
+        check(got[1] === want[1], $sformatf("%s: cmp_store %b, want %b", when, got[1], want[1]));
+        check(got[0] === want[0], $sformatf("%s: cmp_latch %b, want %b", when, got[0], want[0]));
+    endtask
+
+    // Outputs in reset, and in the done state with a given word
+    function automatic logic [19:0] reset_outputs();
+        return {5'd16, 1'b0, 1'b0, 1'b0, 4'b0000, 4'b0000, 1'b1, 1'b0, 1'b1, 1'b0};
+    endfunction
+
+    function automatic logic [19:0] idle_outputs(input logic [4:0] word);
+        return {word, 1'b1, 1'b0, 1'b0, 4'b0000, 4'b0000, 1'b1, 1'b0, 1'b1, 1'b0};
+    endfunction
 
     task automatic power_up();
         rst_n = 1'b0;
@@ -219,6 +256,132 @@ module cal_ctrl_tb;
         check(trim == 5'd29 && cal_done && !cal_en, "word or state changed after trim_sel fell");
     endtask
 
+    // Record the outputs at each clock of an undisturbed power-up
+    task automatic record_reference(input int wanted);
+        target = wanted;
+        power_up();
+        for (int clock = 0; clock < TRACE_CLOCKS; clock++) begin
+            @(posedge clk);
+            #1 reference[clock] = packed_outputs();
+        end
+        check(reference[TRACE_CLOCKS - 1] === idle_outputs(wanted[4:0]),
+              $sformatf("reference search for %0d did not end idle", wanted));
+    endtask
+
+    function automatic string describe(input logic [19:0] outputs);
+        return $sformatf("trim %0d cal_done %b cal_en %b sel_dac %b dac_up %b dac_down %b det_rst %b det_sel %b cmp_store %b cmp_latch %b",
+                         outputs[19:15], outputs[14], outputs[13], outputs[12], outputs[11:8], outputs[7:4],
+                         outputs[3], outputs[2], outputs[1], outputs[0]);
+    endfunction
+
+    // Compare one clock of a run with the same clock of the reference
+    task automatic compare_clock(input int clock, input string when);
+        check(packed_outputs() === reference[clock],
+              $sformatf("%s, clock %0d: %s, want %s", when, clock, describe(packed_outputs()), describe(reference[clock])));
+    endtask
+
+    // Every output at its reset value at once, and on each clock while rst_n is low
+    task automatic check_reset_mid_search();
+        record_reference(9);
+        power_up();
+
+        // Reset in the second bit's output window, off the clock edges
+        repeat (SYNC_CLOCKS + LOCK_CLOCKS + BIT_CLOCKS + 80) @(posedge clk);
+        #1 check(trim == 5'd8 && det_sel && !cal_done,
+                 $sformatf("search not in the second bit's output window before the reset, trim %0d", trim));
+        #40 rst_n = 1'b0;
+        #1 check_outputs(reset_outputs(), "as rst_n falls");
+        repeat (6) begin
+            @(posedge clk);
+            #1 check_outputs(reset_outputs(), "while rst_n is low");
+        end
+
+        // The search restarts from the lock with code 16, exactly as after power-up
+        @(negedge clk) rst_n = 1'b1;
+        for (int clock = 0; clock < TRACE_CLOCKS; clock++) begin
+            @(posedge clk);
+            #1 compare_clock(clock, "after a reset in the search");
+        end
+    endtask
+
+    // Hold the clock at LEVEL for STOPPED clock periods; every output keeps its value
+    task automatic pause_clock(input logic level, input int stopped, input string when);
+        logic [19:0] held;
+        held = packed_outputs();
+        clock_hold = level;
+        clock_enable = 1'b0;
+        repeat (stopped) begin
+            #(PERIOD);
+            check(clk === level, $sformatf("%s: clock not held at %b", when, level));
+            check_outputs(held, $sformatf("%s, clock held at %b", when, level));
+        end
+        clock_enable = 1'b1;
+    endtask
+
+    // A clock that stops in the lock, while the detectors track and while the comparator latches
+    task automatic check_clock_stop();
+        int lock_stop = 60;
+        int track_stop = SYNC_CLOCKS + LOCK_CLOCKS + 2 * BIT_CLOCKS + 100;
+        int latch_stop = SYNC_CLOCKS + LOCK_CLOCKS + 3 * BIT_CLOCKS + 130;
+        record_reference(22);
+        power_up();
+        for (int clock = 0; clock < TRACE_CLOCKS; clock++) begin
+            @(posedge clk);
+            #1 compare_clock(clock, "after a clock stop");
+            if (clock == lock_stop) pause_clock(1'b0, 160, "clock stopped in the lock");
+            if (clock == track_stop) begin
+                check(det_sel && !det_rst && !cmp_latch, "clock stop not inside an output window");
+                pause_clock(1'b1, 160, "clock stopped while the detectors track");
+            end
+            if (clock == latch_stop) begin
+                check(cmp_latch, "clock stop not inside a latch pulse");
+                pause_clock(1'b0, 160, "clock stopped while the comparator latches");
+            end
+        end
+
+        // rst_n needs no clock
+        clock_hold = 1'b0;
+        clock_enable = 1'b0;
+        #(2 * PERIOD) rst_n = 1'b0;
+        #1 check_outputs(reset_outputs(), "rst_n asserted with the clock stopped");
+        #(10 * PERIOD) check_outputs(reset_outputs(), "rst_n held with the clock stopped");
+        clock_enable = 1'b1;
+    endtask
+
+    // trim_ext moves while trim_sel is high; only trim follows, after its synchroniser
+    task automatic check_external_changes();
+        int words[6] = '{20, 21, 11, 31, 0, 20};
+        logic [4:0] previous;
+        target = 3;
+        trim_sel = 1'b1;
+        trim_ext = 5'd20;
+        power_up();
+
+        // From the reset release the done state, with code 16 until the word has passed
+        for (int clock = 0; clock < SYNC_CLOCKS + WORD_CLOCKS + 4; clock++) begin
+            @(posedge clk);
+            #1;
+            if (clock < SYNC_CLOCKS) check_outputs(reset_outputs(), $sformatf("clock %0d after release with trim_sel high", clock));
+            else check_outputs(idle_outputs((clock == SYNC_CLOCKS) ? 5'd16 : 5'd20),
+                               $sformatf("clock %0d after release with trim_sel high", clock));
+        end
+        check(trim == 5'd20, $sformatf("trim %0d with trim_sel high from power-up, want 20", trim));
+
+        // Each new word a little after a clock edge, then WORD_CLOCKS to reach trim
+        previous = 5'd20;
+        for (int index = 1; index < 6; index++) begin
+            repeat (20) @(posedge clk);
+            #37 trim_ext = words[index][4:0];
+            for (int clock = 1; clock <= WORD_CLOCKS + 20; clock++) begin
+                @(posedge clk);
+                #1 check_outputs(idle_outputs((clock < WORD_CLOCKS) ? previous : words[index][4:0]),
+                                 $sformatf("trim_ext %0d to %0d, clock %0d", previous, words[index], clock));
+            end
+            previous = words[index][4:0];
+        end
+        trim_sel = 1'b0;
+    endtask
+
     initial begin
         // Reset test: every output known once reset is asserted, before any clock edge
         #5 rst_n = 1'b0;
@@ -241,6 +404,15 @@ module cal_ctrl_tb;
         $display("checking trim_sel from power-up and during a search");
         check_external_first();
         check_external_during_search();
+
+        $display("checking trim_ext changes with trim_sel high");
+        check_external_changes();
+
+        $display("checking a reset in the middle of a search");
+        check_reset_mid_search();
+
+        $display("checking a clock that stops and restarts");
+        check_clock_stop();
 
         $display("failures = %0d", failures);
         $display("reset_unknown_outputs = %0d", reset_unknown);
