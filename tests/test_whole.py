@@ -1,4 +1,4 @@
-"""Whole-circuit deck's control sources and timing helpers"""
+"""Whole-circuit deck's slots, control sources and timing helpers"""
 
 from pathlib import Path
 
@@ -59,3 +59,44 @@ def test_short_steps_follow_each_strobe():
     assert times[count] == pytest.approx(2e-6)
     assert times[1] - times[0] == pytest.approx(whole.FINE_STEP)
     assert times == sorted(times)
+
+
+def test_every_slot_is_filled_in_order():
+    print("filling the whole-circuit deck")
+    text = deck(fine_times=[2e-6])
+    lines = text.splitlines()
+    assert lines[0] == "Test deck"
+    assert not any(row.startswith(whole.SLOT) for row in lines)
+    assert lines[lines.index("vclk clk_source 0 pulse(0 {vdd} 1.562500e-07 1n 1n 1.552500e-07 3.125000e-07)") + 2] \
+        == "vrst rst_source 0 pwl(0 0 5.0u 0 5.01u {vdd})"
+    assert lines.index("save v(outp)") < lines.index("tran 20n 36.0u 0 100n") < lines.index("wrdata out.txt v(outp)")
+    assert lines.index("vfine fine 0 pwl(") > lines.index("+ trim_ext0 trim_ext1 trim_ext2 trim_ext3 trim_ext4 cal_done "
+                                                         "trim0 trim1 trim2 trim3 trim4 tuned_lowpass")
+    assert "vfine fine 0 pwl(" not in deck()
+    assert text.endswith(".end\n")
+
+
+def test_clock_source_runs_at_the_clock_rate():
+    fields = line(deck(), "vclk ").split("(")[1].rstrip(")").split()
+    period = float(fields[6])
+    assert period == pytest.approx(1.0 / whole.CLOCK_HZ, rel=1e-6)
+    assert float(fields[2]) == pytest.approx(0.5 * period, rel=1e-6)
+
+
+def test_fill_replaces_the_title_and_each_slot():
+    template = "Generic title\nr1 a b 1k\n*@ first\nr2 b 0 1k\n*@ second\n.end\n"
+    text = whole.fill(template, "Own title", {"second": ["v2 c 0 1"], "first": ["v1 a 0 1", "c1 a 0 1p"]})
+    assert text == "Own title\nr1 a b 1k\nv1 a 0 1\nc1 a 0 1p\nr2 b 0 1k\nv2 c 0 1\n.end\n"
+    assert whole.fill(template, "T", {"first": [], "second": []}) == "T\nr1 a b 1k\nr2 b 0 1k\n.end\n"
+
+
+def test_fill_fails_on_a_slot_missing_unused_or_repeated():
+    template = "Title\n*@ first\n*@ second\n"
+    with pytest.raises(ValueError):
+        whole.fill(template, "T", {"first": []})
+    with pytest.raises(ValueError):
+        whole.fill(template, "T", {"first": [], "second": [], "third": []})
+    with pytest.raises(ValueError):
+        whole.fill("Title\n*@ first\n*@ first\n", "T", {"first": []})
+    with pytest.raises(ValueError):
+        whole.fill("", "T", {})
