@@ -38,6 +38,13 @@ Offset storage held outside the search
    have no other DC path and an operating point with them open was not found at slow with
    mismatch.
 
+Trim select synchronised from the raw reset
+   The two flops that synchronise trim_sel, and the two that delay trim_ext alike, are cleared by
+   rst_n itself rather than by the synchronised reset. They fill during the reset synchroniser's
+   two clocks, so with trim_sel high from power-up the sequencer starts in its done state. Cleared
+   by the synchronised reset, they let the search run for the first two clocks after the release,
+   which raised cal_en and steered one DAC cell.
+
 Co-simulated logic
    In the whole-circuit run the SystemVerilog controller runs in Icarus through ngspice's
    d_cosim, and every control reaches the analog blocks through a kit buffer (sg13g2_buf_1).
@@ -166,6 +173,12 @@ Logic input thresholds
    which prints the comparator decision's distance from its rail and its settling time at each
    sampling edge, and checks that cal_done rises exactly 790 clocks after the first edge after
    reset.
+
+Whole-circuit deck
+   Every whole-circuit bench runs the deck in benches/whole.sp. Its lines of the form ``*@ name``
+   are slots that the bench fills with its own lines (corner header, logic model, supply ramps,
+   reset release, trim_sel source, trim word, short steps, probes and stop time), and every other
+   line reaches ngspice as written.
 
 Whole-circuit transient
    The whole-circuit runs set reltol to 1e-3 and the truncation tolerance trtol (and xtrtol for
