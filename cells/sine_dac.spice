@@ -184,6 +184,12 @@ xmfoff fd2 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 xcop dacp vss cap_cmim w=51.6u l=51.6u
 xcon dacn vss cap_cmim w=51.6u l=51.6u
 
+* outputs to vss while powered down
+* Every source and sink is off then, and the string's centre is open, so without these the
+* 4 pF output capacitors held whatever common mode the DAC last had.
+xmclp dacp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcln dacn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * wire loads
 xcp dacp vss cparasitic c=20f
 xcn dacn vss cparasitic c=20f

@@ -337,3 +337,18 @@ DAC common-mode loop short of margin at fast
    67.3 deg (signoff sim dac_loop), and the DAC bench's rows move by less than 0.01 of their
    limits.
 
+
+trim_sel high from power-up started the search for two clocks
+   The trim_sel synchroniser and the trim_ext delay flops were cleared by the synchronised reset,
+   so for the first two clocks after the reset release the sequencer saw trim_sel low. cal_done
+   stayed low, cal_en rose and one DAC cell was steered, and on the whole circuit at tt cal_en
+   reached full level. Those flops are now cleared by rst_n itself and fill during the reset
+   synchroniser's clocks. The logic testbench checks this case, and the planted fault
+   select_sync_reset undoes the fix.
+
+Powered-down DAC outputs left floating
+   With cal_en low every DAC source and sink is off and the load string's centre is open, so the
+   4 pF output capacitors held the common mode that the DAC last had. In the external-trim run
+   with the old logic, dacp and dacn still sat at 0.461 V about 39 us after two clocks of cal_en,
+   against 0.058 V when the DAC was never enabled. Two small NMOS switches now pull dacp and dacn
+   to vss while en is low.
