@@ -22,10 +22,10 @@ rsel sel_source trim_sel 1k
 iref vdd iref 10u
 xwiref iref 0 cparasitic c=1p
 
-* signal input held at mid supply through 100 Ohm
-vin_cm in_cm 0 {vdd/2}
-rinp in_cm inp 100
-rinn in_cm inn 100
+* signal input at mid supply through 100 Ohm a side
+*@ input
+rinp in_p inp 100
+rinn in_n inn 100
 
 * ADC load, 2 pF and 100 kOhm a side
 vadc adc_cm 0 {vdd/2}

@@ -100,3 +100,16 @@ def test_fill_fails_on_a_slot_missing_unused_or_repeated():
         whole.fill("Title\n*@ first\n*@ first\n", "T", {"first": []})
     with pytest.raises(ValueError):
         whole.fill("", "T", {})
+
+
+def test_signal_is_antiphase_about_mid_supply():
+    lines = whole._input((0.2, 10e3))
+    assert lines[0].endswith("sin({vdd/2} 0.2 10000)")
+    assert lines[1].endswith("sin({vdd/2} -0.2 10000)")
+    assert whole._input(None) == ["vin_p in_p 0 {vdd/2}", "vin_n in_n 0 {vdd/2}"]
+
+
+def test_signal_needs_a_positive_peak_and_frequency():
+    for signal in ((0.0, 10e3), (0.2, -1.0), (-0.2, 10e3)):
+        with pytest.raises(ValueError):
+            whole._input(signal)

@@ -40,6 +40,17 @@ def _select(trim_sel, select_rise_us):
     return f"pwl(0 0 {select_rise_us:g}u 0 {select_rise_us + 0.01:g}u {{vdd}})"
 
 
+def _input(signal):
+    """Sources of inp and inn: mid supply, or an antiphase sine of SIGNAL = (peak, frequency)."""
+    if signal is None:
+        return ["vin_p in_p 0 {vdd/2}", "vin_n in_n 0 {vdd/2}"]
+    peak, frequency = signal
+    if not (peak > 0 and frequency > 0):
+        raise ValueError(f"signal {signal} needs a positive peak and frequency")
+    return [f"vin_p in_p 0 dc {{vdd/2}} sin({{vdd/2}} {peak:g} {frequency:g})",
+            f"vin_n in_n 0 dc {{vdd/2}} sin({{vdd/2}} {-peak:g} {frequency:g})"]
+
+
 def first_edge_s(reset_release_us):
     """Time of the bench clock's first rising edge after the reset release."""
     period = 1.0 / CLOCK_HZ
@@ -84,11 +95,13 @@ def fill(template, title, slots):
 
 
 def transient_deck(env, logic, title, reset_release_us, stop_us, probes, data_file, trim_sel=False,
-                   vdd_start_us=0.0, vddh_start_us=0.0, select_rise_us=None, trim_word=0, fine_times=()):
+                   vdd_start_us=0.0, vddh_start_us=0.0, select_rise_us=None, trim_word=0, fine_times=(),
+                   signal=None):
     """Supply ramps, clock, reset release and ADC load around tuned_lowpass; writes PROBES to DATA_FILE.
 
     trim_sel is held high with TRIM_SEL, or raised at SELECT_RISE_US; trim_ext carries TRIM_WORD.
     FINE_TIMES are instants, in seconds, after which the solver takes short steps (the comparator's strobes).
+    SIGNAL is (peak a side in V, frequency in Hz) of an antiphase sine on inp and inn; without it both sit at vdd/2.
     """
     select = _select(trim_sel, select_rise_us)
     if not 0 <= trim_word < 32:
@@ -108,6 +121,7 @@ def transient_deck(env, logic, title, reset_release_us, stop_us, probes, data_fi
         ],
         "reset": [f"vrst rst_source 0 pwl(0 0 {reset_release_us}u 0 {reset_release_us + 0.01}u {{vdd}})"],
         "select": [f"vsel sel_source 0 {select}"],
+        "input": _input(signal),
         "trim word": [f"rext{index} trim_ext{index} {'vdd' if trim_word >> index & 1 else '0'} 1k"
                       for index in range(5)],
         "short steps": _fine_steps([time - FINE_LEAD for time in fine_times]) if fine_times else [],
