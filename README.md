@@ -125,6 +125,11 @@ The calibrations ended at code 14 with vc at 2.065 V and 200.70 kHz (tt), at cod
 
 ## Use
 
+To get started, install the tools listed below, then run `make calibrate` from the repository.
+After about 20 CPU-minutes it prints each trial word, then `code = 14`, `vc_v = 2.0651` and
+`f3db_khz = 200.697` at tt, which you can compare with the results below. `make test` runs what CI
+runs, and doc/datasheet.rst tells you how to integrate the filter.
+
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Icarus
 Verilog, the OpenROAD flow under `$FLOW_HOME`, Python 3 with numpy and pytest, KLayout's Python
 module (`$PYTHON_EXE`), and `signoff`, the
@@ -133,13 +138,17 @@ means that every failure is on the list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make calibrate` | Draws lpf_core, runs the whole circuit's power-up calibration at the typical corner, shows each trial word as it runs, and prints the calibrated -3 dB frequency, the code and Vc (about 17 to 21 CPU-minutes) |
-| `make layout` | Draws lpf_core into build/gds/lpf_core.gds |
-| `make picture` | Draws the GDS, then its picture into doc/lpf_core_layout.png |
-| `make test` | Runs the unit tests, draws lpf_core, then `signoff run signoff/lpf_core.toml` and `signoff run signoff/tuned_lowpass.toml` |
+| `make` or `make help` | Lists the targets with their run times |
+| `make calibrate` | Draws the layouts, runs the whole circuit's power-up calibration at the typical corner, shows each trial word as it runs, and prints the calibrated -3 dB frequency, the code and vc (about 20 CPU-minutes) |
+| `make layout` | Draws lpf_core, input_mux and master_filter into build/gds |
+| `make picture` | Draws the GDS, then a picture of each cell into doc/CELL_layout.png |
+| `make test` | Runs the unit tests, draws the layouts, then `signoff run signoff/lpf_core.toml` and `signoff run signoff/tuned_lowpass.toml` |
 | `make logic` | Runs the logic testbench in Icarus |
-| `make crossings` | Runs each block's shortest benches and two calibrations where the corners cross, outside CI, and writes doc/crossings.rst (about 110 CPU-minutes) |
+| `make crossings` | Runs each block's shortest benches and two calibrations where the corners cross, outside CI, and writes doc/crossings.rst (about 190 CPU-minutes) |
 | `make master-spread` | Runs the master at code 16 over 20 draws at tt with the mismatch of one block at a time and prints vc and the replica's tracking error for each (about 40 CPU-minutes) |
+| `make mc-residual` | Runs the model bench's 30 draws at tt, then the model over 10,000 draws from their block spreads, and prints the yield, the worst draws and every miss (about 25 CPU-minutes) |
+| `make thd-master` | Runs THD on the whole circuit in external-trim mode with the clocked master, at code 14 (tt) and code 0 (fast, -40 C) (about 30 CPU-minutes) |
+| `make plots` | Draws the datasheet's plots from the run folders that `make test` leaves (needs matplotlib) |
 
 `.ci/run` installs the Python packages, prints `signoff/pending` and calls `make test`.
 On a clean clone with an empty HOME (commit 7aea0dd) it took 12,680 s user and 78 s system
@@ -160,7 +169,7 @@ exactly 790 clocks after the first clock edge after reset.
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit per block, and the top netlist tuned_lowpass |
-| layout | The layout script of lpf_core and its plot script |
+| layout | The layout scripts of lpf_core, input_mux and master_filter, and their plot script |
 | rtl | The calibration controller, its co-simulation wrapper and its testbench |
 | benches | ngspice decks and the Python command benches |
 | tuned_lowpass | Measurement code, ngspice runner and the calibration model |
