@@ -40,7 +40,7 @@ def run_order(env, logic, name, starts, found):
                                 vdd_start_us=starts[0], vddh_start_us=starts[1])
     spice.run(deck, f"stress_{name}", env["dir"], progress="cosim:")
     table = spice.read_table(env["dir"] / f"stress_{name}.txt", ["time", *nets])
-    return netlist.worst_pairs(found, table)
+    return netlist.worst_pairs(found, table), netlist.worst_forward(found, table)
 
 
 def main():
@@ -51,8 +51,12 @@ def main():
 
     # worst of both orders
     worst = {}
+    forward = []
     for name, starts in ORDERS.items():
-        for key, (volts, device) in run_order(env, logic, name, starts, found).items():
+        pairs, (volts, device, terminal) = run_order(env, logic, name, starts, found)
+        print(f"{name}: junction forward bias up to {volts:.3f} V at {device}, {terminal}", flush=True)
+        forward.append(volts)
+        for key, (volts, device) in pairs.items():
             print(f"{name}: {key[0]} |{key[1]}| up to {volts:.3f} V at {device}", flush=True)
             if key not in worst or volts > worst[key][0]:
                 worst[key] = (volts, device)
@@ -67,6 +71,7 @@ def main():
         "hv_gate_v": peak(("hv_nmos", "hv_pmos"), ("vgs", "vgd")),
         "hv_vds_v": peak(("hv_nmos", "hv_pmos"), ("vds",)),
         "junction_v": peak(("lv_nmos", "lv_pmos", "hv_nmos", "hv_pmos"), ("vdb", "vsb")),
+        "forward_v": measure.worst(forward, "max"),
     }
 
     # The model files' own SOA limits are stricter than the ratings; list where they are passed.

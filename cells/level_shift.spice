@@ -30,6 +30,15 @@ xpc2 na vcasp nam vddh sg13_hv_pmos w=8u l=0.6u ng=2 as=1.36p ad=1.36p ps=9.36u 
 xp1 nb na vddh vddh sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp2 na nb vddh vddh sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* safe state while vdd is down
+* With vdd at 0 both pull-downs are off, the latch settled with both outputs high and the mux
+* joined the signal pins to the DAC. A weak pull-up on nb, about as strong as the latch load it
+* joins, a weak pull-down on out and 0.15 pF from vddh to nb hold out (the DAC switch) low then,
+* through the rail's ramp too. Their gates on vcasn keep 2.4 V or less across them at 3.6 V.
+xpsafe nb vcasn vddh vddh sg13_hv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsafe out vcasn vss vss sg13_hv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcsafe vddh nb cap_cmim w=10u l=10u
+
 * output stages
 * The PMOS gate swings only from vddh down to the latch's low level, 1.2 V of drive at slow,
 * so the top devices are twice as wide as the NMOS side needs. The NMOS gate is the vdd-domain input.

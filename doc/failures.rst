@@ -352,3 +352,14 @@ Powered-down DAC outputs left floating
    with the old logic, dacp and dacn still sat at 0.461 V about 39 us after two clocks of cal_en,
    against 0.058 V when the DAC was never enabled. Two small NMOS switches now pull dacp and dacn
    to vss while en is low.
+
+Mux closed on both paths while vdd was down
+   With vddh up first and vdd still at 0, both of the level shifter's pull-downs were off and its
+   latch settled with both outputs at vddh, so the mux joined the signal pins to the DAC outputs.
+   The pins' 0.66 V then forward-biased the DAC's PMOS drains into their unpowered n-well by
+   0.53 V (stress bench at fast, the new forward-bias figure). A weak pull-up on the latch node
+   that drives the DAC switch's pull-up, a weak pull-down on that output and 0.15 pF from vddh to
+   the latch node now hold the DAC switch open until vdd is up. The worst forward bias is 0.27 V,
+   at a kit cell's internal node on its own edges. The hand-over bench's excursions moved to
+   85.8 mV (hand-over) and 27.2 mV (hand-back) at slow, against 16.7 and 58.2 mV before, because
+   the DAC switch now closes a little later.

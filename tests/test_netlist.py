@@ -80,3 +80,25 @@ def test_wrong_port_count_fails():
     cells = netlist.subcircuits(CELLS)
     with pytest.raises(netlist.NetlistError):
         netlist.mos_devices(cells, "top", "xdut", ["inp", "outp"])
+
+
+def test_forward_bias_picks_the_conducting_junction_in_either_order():
+    devices = [("xn", "lv_nmos", {"d": "a", "g": "g", "s": "0", "b": "0"}),
+               ("xp", "lv_pmos", {"d": "c", "g": "g", "s": "vdd", "b": "vdd"})]
+    voltages = {"a": np.array([0.0, -0.2, 0.1]), "c": np.array([0.5, 1.7, 1.0]), "vdd": np.full(3, 1.2),
+                "g": np.zeros(3)}
+    # the PMOS drain 0.5 V above its well beats the NMOS drain 0.2 V below its body
+    assert netlist.worst_forward(devices, voltages) == (pytest.approx(0.5), "xp", "d")
+    voltages["a"], voltages["c"] = np.array([0.0, -0.7, 0.1]), np.array([0.5, 1.3, 1.0])
+    assert netlist.worst_forward(devices, voltages) == (pytest.approx(0.7), "xn", "d")
+    # reverse-biased drains read below the sources tied to their bodies, never as a magnitude
+    voltages["a"], voltages["c"] = np.array([0.3, 0.5, 0.4]), np.array([0.5, 0.9, 1.0])
+    assert netlist.worst_forward(devices, voltages)[0] == pytest.approx(0.0)
+
+
+def test_forward_bias_fails_without_a_waveform():
+    devices = [("xn", "lv_nmos", {"d": "a", "g": "g", "s": "0", "b": "0"})]
+    with pytest.raises(netlist.NetlistError):
+        netlist.worst_forward(devices, {"g": np.zeros(3)})
+    with pytest.raises(netlist.NetlistError):
+        netlist.worst_forward(devices, {"a": np.array([0.0, np.nan])})

@@ -2,6 +2,8 @@
 
 import re
 
+import numpy as np
+
 MOS_CLASSES = {
     "sg13_lv_nmos": "lv_nmos",
     "sg13_lv_pmos": "lv_pmos",
@@ -118,6 +120,36 @@ def worst_pairs(devices, voltages):
             key = (kind, f"v{first}{second}")
             if key not in worst or peak > worst[key][0]:
                 worst[key] = (peak, name)
+    return worst
+
+
+def worst_forward(devices, voltages):
+    """Largest forward bias of any drain or source junction: (volts, device, terminal).
+
+    An NMOS junction conducts when its drain or source falls below the body, a PMOS junction
+    when it rises above it. VOLTAGES maps a net to its waveform; net 0 is ground.
+    """
+    worst = None
+    for name, kind, terminals in devices:
+        sign = 1.0 if kind.endswith("pmos") else -1.0
+        waves = {}
+        for terminal in ("d", "s", "b"):
+            net = terminals[terminal]
+            if net == "0":
+                waves[terminal] = 0.0
+            elif net in voltages:
+                waves[terminal] = voltages[net]
+            else:
+                raise NetlistError(f"{name}: no waveform for net {net}")
+        for terminal in ("d", "s"):
+            bias = sign * (np.asarray(waves[terminal]) - np.asarray(waves["b"]))
+            peak = float(np.max(bias))
+            if peak != peak:
+                raise NetlistError(f"{name}: NaN in V{terminal}b")
+            if worst is None or peak > worst[0]:
+                worst = (peak, name, terminal)
+    if worst is None:
+        raise NetlistError("no devices")
     return worst
 
 
