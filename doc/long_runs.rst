@@ -40,3 +40,50 @@ Run: ``make thd-master`` on commit 74fd367 (``signoff sim scripts/thd_master.tom
 benches agree within 0.7 dB. At tt the whole circuit reads 11 dB lower than CI's bench. That
 difference was not traced; the loose truncation of the whole-circuit deck is one candidate, so
 read the tt figure as the less certain of the two.
+
+Calibration at the sign-off tolerances
+--------------------------------------
+
+The whole-circuit calibration runs at loose truncation tolerances (reltol 1e-3, trtol 50) to save
+time. To see what that costs, the tt calibration deck of commit 150eebb (the design before the
+DAC's feed-forward capacitors, output pull-downs and level shifter change) was run once more by
+ngspice directly with reltol 1e-4, trtol 7 and xtrtol 7, everything else unchanged. The run took
+97 minutes of wall time on one thread of a shared machine, against about 18 CPU-minutes at the
+loose tolerances. The table gives the trial code
+of each bit and the compared difference at its latch, (max_out - max_tap) - (min_out - min_tap);
+a negative difference keeps the bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Trial
+     - Loose tolerances
+     - Sign-off tolerances
+   * - 4
+     - 16
+     - +1.534 mV, cleared
+     - +1.870 mV, cleared
+   * - 3
+     - 8
+     - -4.223 mV, kept
+     - -3.877 mV, kept
+   * - 2
+     - 12
+     - -0.838 mV, kept
+     - -0.482 mV, kept
+   * - 1
+     - 14
+     - -0.227 mV, kept
+     - +0.136 mV, cleared
+   * - 0
+     - 15 (loose), 13 (sign-off)
+     - +0.789 mV, cleared
+     - -0.341 mV, kept
+
+The loose run ends at code 14 (vc 2.0651 V, 200.70 kHz), the sign-off run at code 13 (vc
+2.0634 V), one code or about 0.5 % lower. The compared differences move by +0.34 to +0.36 mV
+between the two, about a third of the 1 mV that one code makes at the hold nodes, and bit 1's
+trial sat within that band of its balance, so its decision changed. The model's and the loose
+run's codes are therefore good to one code, which the row fc_within_half_code, at 0.6 %, does
+not leave room for.
