@@ -8,7 +8,7 @@ CORE_CONFIG := signoff/lpf_core.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: help all calibrate test unit logic layout picture signoff crossings master-spread mc-residual thd-master plots clean
+.PHONY: help all calibrate test unit logic layout picture signoff crossings master-spread mc-residual thd-master drift-search plots clean
 
 # List the targets with their run times
 help:
@@ -24,6 +24,7 @@ help:
 	@echo "  make master-spread  master at code 16 over 20 draws, one block's mismatch at a time (about 40 min)"
 	@echo "  make mc-residual    model bench over 30 draws, then the model over 10,000 draws (about 25 min)"
 	@echo "  make thd-master     THD with the clocked master at the typical and the lowest code (about 30 min)"
+	@echo "  make drift-search   whole searches at -40 and 85 C, each word held at the other end (about 45 min)"
 	@echo "  make plots          datasheet plots from the run folders that make test leaves (seconds)"
 	@echo "  make clean          removes build/"
 
@@ -83,6 +84,11 @@ thd-master: layout
 	signoff sim scripts/thd_master.toml thd_master --corner tt -j 1 & first=$$!; \
 	signoff sim scripts/thd_master.toml thd_master_lowest --corner fast --at temp=-40 -j 1; second=$$?; \
 	wait $$first && exit $$second
+
+# Whole searches at -40 and 85 C at tt, each word then held at the other end, outside CI
+# (about 45 CPU-minutes, 2 jobs at once)
+drift-search: layout
+	$(PYTHON) scripts/drift_search.py
 
 # The datasheet's plots from the sign-off's run folders, which `make test` leaves under build/signoff
 plots:

@@ -1,5 +1,6 @@
 """External trim word on the whole circuit from power-up, then AC of the slave"""
 
+import argparse
 import importlib.util
 import sys
 from pathlib import Path
@@ -84,7 +85,20 @@ def rail_distance_pct(time, signal, start, stop, supply, rail):
     return float(max(0.0, np.max(distance)) / supply * 100.0)
 
 
+def trim_word(path):
+    """The word to hold: TRIM_WORD, or the one written in the file at PATH."""
+    if path is None:
+        return TRIM_WORD
+    text = Path(path).read_text().strip()
+    if not text.isdigit() or not 0 <= int(text) < 32:
+        raise ValueError(f"{path} holds {text!r}, not a trim word")
+    return int(text)
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--word-file", help="file holding the word to put on trim_ext, instead of 20")
+    word = trim_word(parser.parse_args().word_file)
     env = spice.environment()
     workdir = env["dir"]
     supply = env["vdd"]
@@ -97,7 +111,7 @@ def main():
               "v(xdut.cal_en) v(xdut.sel_dac)")
     deck = whole.transient_deck(env, logic, "External trim word of the tuned low-pass filter from power-up",
                                 RESET_RELEASE_US, STOP_US, probes, "external_trim.txt", trim_sel=True,
-                                trim_word=TRIM_WORD)
+                                trim_word=word)
     spice.run(deck, "external_trim", workdir, progress="cosim:")
     table = spice.read_table(workdir / "external_trim.txt", columns)
     time = table["time"]

@@ -85,3 +85,18 @@ def test_rail_distance_fails_on_bad_input():
         external_trim.rail_distance_pct(time, np.zeros(5), 0.0, 4e-6, 0.0, "low")
     with pytest.raises(MeasureError):
         external_trim.rail_distance_pct(time, np.zeros(5), 5e-6, 6e-6, VDD, "low")
+
+
+def test_word_file_gives_the_held_word(tmp_path):
+    path = tmp_path / "word.txt"
+    path.write_text("13\n")
+    assert external_trim.trim_word(str(path)) == 13
+    assert external_trim.trim_word(None) == 20
+
+
+def test_garbled_or_out_of_range_word_fails(tmp_path):
+    path = tmp_path / "word.txt"
+    for text in ("", "thirteen", "32", "-1"):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            external_trim.trim_word(str(path))
