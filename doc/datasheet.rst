@@ -106,9 +106,11 @@ made non-overlapping inside the block (clock_gen), so the duty cycle only has to
 long enough for the switched capacitors to settle. A clock other than 3.2 MHz moves vc, and no run
 has mapped how far the clock can move before vc leaves its 0.3 V margin inside vddh.
 
-Without the clock the master's switched-capacitor resistor stops, and vc is held only by the
-integrator's capacitor, so vc and the -3 dB frequency drift. cal_ctrl holds its state while the
-clock is stopped and continues when it returns.
+Without the clock every output of cal_ctrl holds the value it had at the last rising edge, and a
+search resumes exactly where it stopped when the clock returns (logic testbench). The master's
+switched-capacitor resistor stops too, so vc is no longer regulated and the -3 dB frequency drifts
+(inferred, not simulated). During a calibration the DAC also stops on one step of its staircase,
+so after a long loss of the clock you should assert rst_n and calibrate again.
 
 Operating modes
 ---------------
@@ -123,13 +125,20 @@ Power-up calibration
    DAC's 200 kHz tone, not the signal.
 
 External trim
-   With trim_sel high, trim follows trim_ext, cal_done is high and the calibration blocks stay
-   powered down. The search never acts while trim_sel is high. Raising trim_sel during a search
-   ends it at once, with the hand-back to the signal as at the end of a search.
+   With trim_sel high from power-up, cal_done rises at the third clock edge after the reset
+   release, trim reads 16 until the fourth edge and trim_ext from then on, and the DAC, detectors
+   and comparator stay powered down. A change of trim_ext reaches trim at the fourth rising edge
+   after it. Each bit is synchronised on its own, so a change of several bits that meets an edge
+   can show a mixed word for one clock. Raising trim_sel during a search ends it, with the
+   hand-back to the signal as at the end of a search. Lowering trim_sel keeps the word and starts
+   no search. On the whole circuit, word 20 gives 206.87 kHz at tt, 206.88 kHz at slow and
+   205.87 kHz at fast (external_trim bench, extraction of lpf_core and master_filter, the rest
+   schematic).
 
 Reset
-   Asserting rst_n returns every output to its reset value, and its release starts a new
-   calibration from code 16.
+   While rst_n is low, even with no clock, trim is 16, cal_done is low and the calibration blocks
+   are powered down. After its release, two synchroniser clocks pass before the lock at code 16,
+   and a search restarted in this way runs exactly as one from power-up.
 
 Trim code
 ---------

@@ -87,3 +87,37 @@ between the two, about a third of the 1 mV that one code makes at the hold nodes
 trial sat within that band of its balance, so its decision changed. The model's and the loose
 run's codes are therefore good to one code, which the row fc_within_half_code, at 0.6 %, does
 not leave room for.
+
+Word of a whole search held at the other temperature end
+--------------------------------------------------------
+
+The drift bench of CI holds the word that puts the master and slave nearest 200 kHz at one end
+of the temperature range. ``make drift-search`` runs the whole-circuit search instead, at tt with
+25 C replaced by -40 C and by 85 C, then holds each word on trim_ext (the external-trim bench) at
+the other end and measures the -3 dB frequency there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search at
+     - Word
+     - -3 dB frequency after the search
+     - Held at
+     - -3 dB frequency with the word held
+   * - -40 C
+     - 14
+     - 199.01 kHz
+     - 85 C
+     - 201.16 kHz
+   * - 85 C
+     - 14
+     - 201.19 kHz
+     - -40 C
+     - 198.97 kHz
+
+Run: ``make drift-search`` on commit d00edb4, lpf_core and master_filter as their extractions and
+the rest as schematics. Both held corners meet the specification's 192 to 208 kHz (rows
+drift_search_cold_to_hot and drift_search_hot_to_cold of scripts/drift_search.toml). The word is
+the same at both ends, so the held corners equal each end's own result within 0.03 kHz, and the
+2.2 kHz between the ends is the master's and slave's own drift at one word. The supply extremes
+are covered only by the drift bench of CI.
