@@ -182,6 +182,60 @@ wrdata {name}_response.txt response
     return vc
 
 
+def small_signal(env, name, path, vc, frequencies, title, cm="{vdd/2}", sweep=False):
+    """AC gains of the core behind the multiplexer at each of FREQUENCIES, vc set behind the filter.
+
+    Returns per frequency the gain from the slave's input pins to its output, from the driven
+    multiplexer inputs (inp and inn, or dacp and dacn) to the output, and from the drive to the
+    slave's pins. CM is the drive's DC level. With SWEEP it also returns the -3 dB frequency of the
+    output over the driven multiplexer inputs.
+    """
+    if not frequencies or any(not freq > 0 for freq in frequencies):
+        raise ValueError(f"frequencies {frequencies} must be positive")
+    source_p, source_n = ("inp", "inn") if path == "signal" else ("dacp", "dacn")
+    drive = (f"vdp drive_p 0 dc {cm} ac 0.5", f"vdn drive_n 0 dc {cm} ac 0.5 180")
+    count = len(frequencies)
+    points = []
+    for index, freq in enumerate(frequencies):
+        points += [
+            f"ac lin 1 {freq:g} {freq:g}",
+            "let gain = mag(v(outp) - v(outn)) / mag(v(slave_p) - v(slave_n))",
+            f"let source_gain = mag(v(outp) - v(outn)) / mag(v({source_p}) - v({source_n}))",
+            "let input_gain = mag(v(slave_p) - v(slave_n)) / mag(v(drive_p) - v(drive_n))",
+            *[f"let {quantity}{index} = {quantity}" for quantity in ("gain", "source_gain", "input_gain")],
+            f"print gain{index} source_gain{index} input_gain{index}",
+        ]
+    sweep_lines = [
+        "ac dec 100 1k 10meg",
+        f"let response = mag(v(outp) - v(outn)) / mag(v({source_p}) - v({source_n}))",
+        "set wr_singlescale",
+        "unset wr_vecnames",
+        f"wrdata {name}_response.txt response",
+    ] if sweep else []
+    deck = spice.deck_head(env, title) + core_circuit(path, *drive, filtered_vc(vc)) + "\n".join([
+        ".control",
+        "set num_threads=1",
+        OP_SETTINGS,
+        f"save outp outn slave_p slave_n vc {source_p} {source_n} drive_p drive_n",
+        "op",
+        "let vc_op = v(vc)",
+        "print vc_op",
+        *points,
+        *sweep_lines,
+        ".endc",
+        ".end",
+        "",
+    ])
+    log = spice.run(deck, name, env["dir"])
+    check_operating_point(log, vc)
+    result = {quantity: [spice.measured(log, f"{quantity}{index}") for index in range(count)]
+              for quantity in ("gain", "source_gain", "input_gain")}
+    if sweep:
+        data = spice.read_table(env["dir"] / f"{name}_response.txt", ["freq", "magnitude"])
+        result["f3db_hz"] = measure.f3db_hz(data["freq"], data["magnitude"])
+    return result
+
+
 def check_operating_point(log, level):
     """Fail unless vc at the last operating point equals its level behind the filter."""
     vc = spice.measured(log, "vc_op")

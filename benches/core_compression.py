@@ -12,8 +12,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from core_bench import (LOWEST_HZ, OP_SETTINGS, TARGET_HZ, check_operating_point, core_circuit,  # noqa: E402
-                        filtered_vc, search_vc)
+from core_bench import (LOWEST_HZ, OP_SETTINGS, TARGET_HZ, core_circuit, filtered_vc, search_vc,  # noqa: E402
+                        small_signal)
 from core_measure import ToneError, gain_change_pct, tone_phasor  # noqa: E402
 from tuned_lowpass import measure, spice  # noqa: E402
 
@@ -26,13 +26,16 @@ MEASURED_PERIODS = 3
 SOURCE_GAIN = 0.2
 
 
-def tone_gain(env, name, vc, drive):
-    """Fundamental of the differential output over that of the slave's input, and the input's peak a side."""
+def tone_gain(env, name, vc, drive, periods=PERIODS):
+    """Fundamental of the differential output over that of the slave's input, and the input's peak a side.
+
+    The last MEASURED_PERIODS of PERIODS are measured.
+    """
     sources = (
         f"vdp drive_p 0 dc {{vdd/2}} sin({{vdd/2}} {drive:.6f} {TONE_HZ:g})",
         f"vdn drive_n 0 dc {{vdd/2}} sin({{vdd/2}} {-drive:.6f} {TONE_HZ:g})",
     )
-    stop = PERIODS / TONE_HZ
+    stop = periods / TONE_HZ
     deck = spice.deck_head(env, "Tone gain of the biquad core") + core_circuit(
         "dac", *sources, filtered_vc(vc)) + f"""
 .options reltol=1e-5
@@ -58,25 +61,7 @@ wrdata {name}.txt output input
 
 def ac_gain(env, vc):
     """Small-signal |H(200 kHz)| from an AC run at the same vc."""
-    drive = ("vdp drive_p 0 dc {vdd/2} ac 0.5", "vdn drive_n 0 dc {vdd/2} ac 0.5 180")
-    deck = spice.deck_head(env, "Small-signal gain of the biquad core") + core_circuit(
-        "dac", *drive, filtered_vc(vc)) + f"""
-.control
-set num_threads=1
-{OP_SETTINGS}
-save outp outn slave_p slave_n vc
-op
-let vc_op = v(vc)
-print vc_op
-ac lin 1 {TONE_HZ:g} {TONE_HZ:g}
-let gain = mag(v(outp) - v(outn)) / mag(v(slave_p) - v(slave_n))
-print gain
-.endc
-.end
-"""
-    log = spice.run(deck, "compression_ac", env["dir"])
-    check_operating_point(log, vc)
-    return spice.measured(log, "gain")
+    return small_signal(env, "compression_ac", "dac", vc, [TONE_HZ], "Small-signal gain of the biquad core")["gain"][0]
 
 
 def main():
