@@ -26,45 +26,6 @@ STROBE_CLOCKS = [clocks - 1 for clocks in DECISION_CLOCKS]
 STROBE_MARGIN_S = 10e-9
 
 
-def ac_deck(env, vc):
-    lines = [
-        spice.deck_head(env, "Slave filter response at the calibrated control voltage"),
-        "vvdd vdd 0 {vdd}",
-        "vvddh vddh 0 {vddh}",
-        "vcm vcm 0 {vdd/2}",
-        f"vvc vc 0 {vc:.6f}",
-        "",
-        "* opamp bias, 10 uA each",
-        "ib1 vdd ib1 10u",
-        "ib2 vdd ib2 10u",
-        "",
-        "* differential source at mid supply through the input switch",
-        "vin_p src_p vcm dc 0 ac 0.5",
-        "vin_n src_n vcm dc 0 ac -0.5",
-        "rsrc_p src_p inp 100",
-        "rsrc_n src_n inn 100",
-        "xmux inp inn vcm vcm slave_p slave_n vddh 0 0 input_mux",
-        "",
-        "xcore slave_p slave_n outp outn vc vcm ib1 ib2 vdd 0 lpf_core",
-        "",
-        "* ADC load",
-        "cadc_p outp 0 2p",
-        "cadc_n outn 0 2p",
-        "radc_p outp vcm 100k",
-        "radc_n outn vcm 100k",
-        "",
-        ".control",
-        "set num_threads=1",
-        "ac dec 100 1k 10meg",
-        "set wr_singlescale",
-        "wrdata response.txt mag(v(outp)-v(outn))",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
 def code_at(table, time):
     """Trim word on the buffered trim pins at TIME; fails unless every bit is a logic level."""
     code = 0
@@ -175,9 +136,7 @@ def main():
     vc = float(np.mean(table["vc"][window]))
 
     # small-signal response at the final control voltage
-    spice.run(ac_deck(env, vc), "response", workdir)
-    response = spice.read_table(workdir / "response.txt", ["freq", "magnitude"])
-    f3db = measure.f3db_hz(response["freq"], response["magnitude"])
+    f3db, _ = model_runs.raw_corner(env, vc, "response")
 
     for bit, code in zip(range(4, -1, -1), sequence):
         print(f"code_after_bit{bit} = {code}")

@@ -26,14 +26,14 @@ MEASURED_PERIODS = 3
 SOURCE_GAIN = 0.2
 
 
-def tone_gain(env, name, vc, drive, periods=PERIODS):
+def tone_gain(env, name, vc, drive, periods=PERIODS, cm="{vdd/2}"):
     """Fundamental of the differential output over that of the slave's input, and the input's peak a side.
 
-    The last MEASURED_PERIODS of PERIODS are measured.
+    The last MEASURED_PERIODS of PERIODS are measured, with the drive at the DC level CM.
     """
     sources = (
-        f"vdp drive_p 0 dc {{vdd/2}} sin({{vdd/2}} {drive:.6f} {TONE_HZ:g})",
-        f"vdn drive_n 0 dc {{vdd/2}} sin({{vdd/2}} {-drive:.6f} {TONE_HZ:g})",
+        f"vdp drive_p 0 dc {cm} sin({cm} {drive:.6f} {TONE_HZ:g})",
+        f"vdn drive_n 0 dc {cm} sin({cm} {-drive:.6f} {TONE_HZ:g})",
     )
     stop = periods / TONE_HZ
     deck = spice.deck_head(env, "Tone gain of the biquad core") + core_circuit(

@@ -5,7 +5,7 @@ import math
 import pytest
 
 from tuned_lowpass.measure import MeasureError
-from tuned_lowpass import model_measure
+from tuned_lowpass import model, model_measure
 from tuned_lowpass.model_measure import settled_value
 
 
@@ -71,3 +71,88 @@ def test_tracking_is_signed_against_one_over_f_c():
 def test_tracking_refuses_missing_or_garbled_input(values):
     with pytest.raises(MeasureError):
         model_measure.tracking_pct(*values)
+
+
+def master_log(phases, replace=None):
+    lines = []
+    for phase in range(phases):
+        for window in range(3):
+            lines.append(f"phase {phase} window {window}: vc {2.0 + phase / 10 + window / 1000:.5f} "
+                         f"across 0.3{phase}{window} replica 4.9{window}E-06")
+    text = "\n".join(lines)
+    if replace:
+        text = text.replace(*replace)
+    return "ngspice log\n" + text + "\nend\n"
+
+
+def test_master_windows_come_back_in_order():
+    windows = model_measure.master_windows(master_log(3), 3)
+    assert len(windows) == 3
+    assert windows[1][2] == pytest.approx((2.102, 0.312, 4.92e-6))
+    assert [window[0] for window in windows[2]] == pytest.approx([2.2, 2.201, 2.202])
+
+
+@pytest.mark.parametrize("log, phases", [
+    (master_log(3), 1),
+    (master_log(1, ("window 1", "window 2")), 1),
+    (master_log(1, ("vc 2.00100", "vc nan")), 1),
+    (master_log(1, ("across 0.301", "across 0.3x1")), 1),
+    ("", 1),
+    (None, 1),
+])
+def test_master_windows_refuse_missing_or_garbled_logs(log, phases):
+    with pytest.raises(MeasureError):
+        model_measure.master_windows(log, phases)
+
+
+def tone_values(**changes):
+    values = {
+        "tap_max_out": 0.7010, "tap_max_tap": 0.7000, "tap_min_out": 0.5010, "tap_min_tap": 0.5000,
+        "max_out_v": 0.7030, "max_tap_v": 0.7000, "min_out_v": 0.4990, "min_tap_v": 0.5000,
+        "out_pp": 0.2020, "tap_pp": 0.2000, "dac_pp": 0.2860, "dac_cm": 0.6000,
+        "dacp_fundamental_pp": 0.2860 * model.STAIRCASE_FUNDAMENTAL, "outp_fundamental_pp": 0.2020,
+    }
+    values.update(changes)
+    return values
+
+
+def test_tone_terms_take_the_reading_after_storage():
+    terms = model_measure.tone_terms(tone_values())
+    # stored 0 mV, read +4 mV, true +2 mV over a 200 mV tap: the detectors read 1 % high
+    assert terms["stored_v"] == pytest.approx(0.0, abs=1e-12)
+    assert terms["read_v"] == pytest.approx(0.004)
+    assert terms["detection"] == pytest.approx(0.01)
+    assert terms["balance"] == pytest.approx(0.01)
+    assert terms["compared_pp"] == pytest.approx(0.2)
+    assert terms["tap_ratio"] == pytest.approx(0.2 / 0.286)
+    assert terms["staircase"] == pytest.approx(0.0, abs=1e-12)
+    assert terms["dac_cm"] == pytest.approx(0.6)
+
+
+def test_tone_terms_subtract_what_storage_holds():
+    # the same reading with 2 mV stored reads the output exactly
+    terms = model_measure.tone_terms(tone_values(tap_max_out=0.7020, tap_min_out=0.5000))
+    assert terms["stored_v"] == pytest.approx(0.002)
+    assert terms["detection"] == pytest.approx(0.0, abs=1e-12)
+    # a low reading of the output's maxima is a negative error
+    assert model_measure.tone_terms(tone_values(max_out_v=0.7000))["detection"] == pytest.approx(-0.005)
+
+
+def test_tone_terms_see_a_weak_staircase_fundamental():
+    terms = model_measure.tone_terms(tone_values(dacp_fundamental_pp=0.2860 * model.STAIRCASE_FUNDAMENTAL * 0.99))
+    assert terms["staircase"] == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("changes", [{"out_pp": None}, {"tap_pp": 0.0}, {"dac_cm": float("inf")},
+                                     {"max_out_v": "0.7o"}, {"outp_fundamental_pp": -0.2}])
+def test_tone_terms_refuse_missing_or_garbled_values(changes):
+    with pytest.raises(MeasureError):
+        model_measure.tone_terms(tone_values(**changes))
+
+
+def test_ratio_error_is_signed_both_ways():
+    assert model_measure.ratio_error(0.997, 1.0) == pytest.approx(-0.003)
+    assert model_measure.ratio_error(1.0, 0.997) == pytest.approx(0.003009, abs=1e-6)
+    for value in (0.0, None, float("nan")):
+        with pytest.raises(MeasureError):
+            model_measure.ratio_error(value, 1.0)

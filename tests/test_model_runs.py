@@ -4,32 +4,36 @@ import re
 
 import pytest
 
-from tuned_lowpass import model_runs
+from tuned_lowpass import spice
 
 ENV = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2, "vddh": 3.3}
 
 
-def pwl_levels(deck):
-    return [float(level) for level in re.findall(r"\S+n (-?\d\.\d{6})", deck)]
+def test_bench_deck_keeps_the_title_and_sets_parameters():
+    deck = spice.bench_deck(ENV, "model_master", code_lock=21, phases=1)
+    lines = deck.splitlines()
+    assert lines[0] == "Master loop locked at one trim word, then stepped to two more"
+    assert lines[1] == ".include header.spice"
+    assert lines[2] == ".include cells.spice"
+    assert ".param code_lock = 21" in lines
+    assert ".param phases = 1" in lines
+    assert ".param code_lock = 16" not in lines
 
 
-def test_staircase_has_sixteen_sine_steps_a_period():
-    levels = pwl_levels(model_runs._staircase_pwl(1))[::2]
-    assert len(levels) == 16
-    assert levels[4] == pytest.approx(1.0)
-    assert levels[12] == pytest.approx(-1.0)
-    assert levels[2] == pytest.approx(0.707107)
+def test_bench_deck_refuses_an_unknown_parameter_or_deck():
+    with pytest.raises(spice.SimulationError):
+        spice.bench_deck(ENV, "model_master", code_locked=21)
+    with pytest.raises(spice.SimulationError):
+        spice.bench_deck(ENV, "no_such_deck")
 
 
-def test_master_deck_sets_the_trim_word():
-    deck = model_runs.master_deck(ENV, 21)
-    high = sorted(int(bit) for bit in re.findall(r"vtrim(\d) trim\d_source 0 \{vdd\}", deck))
-    assert high == [0, 2, 4]
-    assert len(re.findall(r"meas tran vc_window\d", deck)) == 3
+def test_master_deck_reads_each_trim_bit_from_the_code():
+    deck = spice.bench_deck(ENV, "model_master")
+    bits = re.findall(r"^\.param lock(\d) = \{floor\(code_lock/(\d+)\) - 2\*floor\(code_lock/(\d+)\)\}$", deck, re.M)
+    assert [(int(bit), int(low), int(high)) for bit, low, high in bits] == [
+        (bit, 1 << bit, 2 << bit) for bit in range(5)]
 
 
-def test_tone_deck_scales_the_string_to_the_output():
-    deck = model_runs.tone_deck(ENV, 1.9, 0.7071)
-    peak = float(re.search(r"estring_p refp vcm stair 0 (\S+)", deck).group(1))
-    assert peak == pytest.approx(0.15 * 0.9936 * 0.7071 / 0.7025, rel=1e-5)
-    assert "xdet tapp outp sel rst en" in deck
+def test_tone_and_response_decks_take_the_control_voltage():
+    assert ".param vc_level = 2.1" in spice.bench_deck(ENV, "model_tone", vc_level=2.1).splitlines()
+    assert ".param vc_level = 1.95" in spice.bench_deck(ENV, "slave_response", vc_level=1.95).splitlines()

@@ -48,6 +48,28 @@ def deck_head(env, title):
     ])
 
 
+def bench_deck(env, name, **params):
+    """Deck benches/NAME.sp with the corner's includes after its title line and its .param values set.
+
+    Every keyword must name exactly one '.param NAME = value' line of the file.
+    """
+    path = ROOT / "benches" / f"{name}.sp"
+    if not path.exists():
+        raise SimulationError(f"no deck {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].strip() or lines[0].startswith((".", "*")):
+        raise SimulationError(f"{path.name} does not begin with a title line")
+    for key, value in params.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(key)}\s*=", re.IGNORECASE)
+        found = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            raise SimulationError(f"{path.name} has {len(found)} lines '.param {key} = ...', not one")
+        text = f"{value:.9g}" if isinstance(value, (int, float)) else str(value)
+        lines[found[0]] = f".param {key} = {text}"
+    head = deck_head(env, lines[0]).splitlines()
+    return "\n".join(head + lines[1:]) + "\n"
+
+
 def run(deck, name, workdir, timeout=1800, progress=None):
     """Write DECK as NAME.sp in WORKDIR, run ngspice in batch mode, return its log text.
 
