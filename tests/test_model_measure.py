@@ -117,7 +117,7 @@ def tone_values(**changes):
 
 
 def test_tone_terms_take_the_reading_after_storage():
-    terms = model_measure.tone_terms(tone_values())
+    terms = model_measure.tone_terms(tone_values(), 1.0)
     # stored 0 mV, read +4 mV, true +2 mV over a 200 mV tap: the detectors read 1 % high
     assert terms["stored_v"] == pytest.approx(0.0, abs=1e-12)
     assert terms["read_v"] == pytest.approx(0.004)
@@ -131,15 +131,15 @@ def test_tone_terms_take_the_reading_after_storage():
 
 def test_tone_terms_subtract_what_storage_holds():
     # the same reading with 2 mV stored reads the output exactly
-    terms = model_measure.tone_terms(tone_values(tap_max_out=0.7020, tap_min_out=0.5000))
+    terms = model_measure.tone_terms(tone_values(tap_max_out=0.7020, tap_min_out=0.5000), 1.0)
     assert terms["stored_v"] == pytest.approx(0.002)
     assert terms["detection"] == pytest.approx(0.0, abs=1e-12)
     # a low reading of the output's maxima is a negative error
-    assert model_measure.tone_terms(tone_values(max_out_v=0.7000))["detection"] == pytest.approx(-0.005)
+    assert model_measure.tone_terms(tone_values(max_out_v=0.7000), 1.0)["detection"] == pytest.approx(-0.005)
 
 
 def test_tone_terms_see_a_weak_staircase_fundamental():
-    terms = model_measure.tone_terms(tone_values(dacp_fundamental_pp=0.2860 * model.STAIRCASE_FUNDAMENTAL * 0.99))
+    terms = model_measure.tone_terms(tone_values(dacp_fundamental_pp=0.2860 * model.STAIRCASE_FUNDAMENTAL * 0.99), 1.0)
     assert terms["staircase"] == pytest.approx(-0.01)
 
 
@@ -147,7 +147,21 @@ def test_tone_terms_see_a_weak_staircase_fundamental():
                                      {"max_out_v": "0.7o"}, {"outp_fundamental_pp": -0.2}])
 def test_tone_terms_refuse_missing_or_garbled_values(changes):
     with pytest.raises(MeasureError):
-        model_measure.tone_terms(tone_values(**changes))
+        model_measure.tone_terms(tone_values(**changes), 1.0)
+
+
+def test_tone_terms_refer_the_reading_through_the_detectors_gain():
+    # 4 mV read at a gain of 0.8 is 5 mV of peak-to-peak, 3 mV above the true 2 mV
+    assert model_measure.tone_terms(tone_values(), 0.8)["detection"] == pytest.approx(0.015)
+    # a true difference read exactly at that gain leaves no error
+    exact = tone_values(max_out_v=0.7016, min_out_v=0.5000)
+    assert model_measure.tone_terms(exact, 0.8)["detection"] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("gain", [None, 0.0, -0.7, float("nan"), 3.0])
+def test_tone_terms_refuse_a_garbled_gain(gain):
+    with pytest.raises(MeasureError):
+        model_measure.tone_terms(tone_values(), gain)
 
 
 def test_ratio_error_is_signed_both_ways():

@@ -86,3 +86,21 @@ def test_disagreeing_storage_fails():
 def test_missing_or_garbled_trials_fail(log):
     with pytest.raises(TripError):
         trip.trials_from_log(log)
+
+
+def test_detector_gain_is_the_slope_of_the_hold_nodes_on_the_peak_to_peak():
+    trials = [Trial(0.5e-3, 0.0, 0.36e-3, 0.0, False), Trial(1.5e-3, 0.0, 1.09e-3, 0.0, True),
+              Trial(1.0e-3, 0.0, 0.725e-3, 0.0, True)]
+    assert trip.detector_gain(trials) == pytest.approx(0.73)
+    assert trip.detector_gain(list(reversed(trials))) == pytest.approx(0.73)
+    # the bench's own log: hold nodes move about 0.7 of the peak-to-peak
+    assert trip.detector_gain(trip.trials_from_log(LOG)) == pytest.approx(0.7233, abs=1e-4)
+
+
+def test_detector_gain_fails_without_a_rising_line():
+    with pytest.raises(TripError):
+        trip.detector_gain([Trial(1e-3, 0.0, 0.7e-3, 0.0, True)])
+    with pytest.raises(TripError):
+        trip.detector_gain([Trial(1e-3, 0.0, 0.7e-3, 0.0, True), Trial(1e-3, 0.0, 0.6e-3, 0.0, False)])
+    with pytest.raises(TripError):
+        trip.detector_gain([Trial(0.5e-3, 0.0, 0.7e-3, 0.0, True), Trial(1e-3, 0.0, 0.6e-3, 0.0, False)])

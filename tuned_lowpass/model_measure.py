@@ -86,16 +86,19 @@ def ratio_error(value, reference):
     return float(value) / float(reference) - 1.0
 
 
-def tone_terms(values):
+def tone_terms(values, gain):
     """Terms of the tone run from its measured VALUES (volts), each relative unless named in volts.
 
     detection: the hold nodes' difference at the latch, less the one stored over the tap window,
-        against the true difference of the output's and the tap's peak-to-peak, over the tap's
+        referred through the detectors' GAIN, against the true difference of the output's and
+        the tap's peak-to-peak, over the tap's
     balance: output over tap peak-to-peak less one, the true difference that detection rests on
     tap_ratio: tap over dacp peak-to-peak
     staircase: dacp's fundamental over its peak-to-peak, and outp's peak-to-peak over its
         fundamental, against a clean staircase
     """
+    if gain is None or not math.isfinite(float(gain)) or not 0 < float(gain) <= 2:
+        raise MeasureError(f"detector gain {gain} is not between 0 and 2")
     missing = [name for name in TONE_NAMES if values.get(name) is None]
     if missing:
         raise MeasureError("tone run lacks " + ", ".join(missing))
@@ -112,7 +115,7 @@ def tone_terms(values):
         "stored_v": stored,
         "read_v": read,
         "true_v": true,
-        "detection": (read - stored - true) / value["tap_pp"],
+        "detection": ((read - stored) / float(gain) - true) / value["tap_pp"],
         "balance": value["out_pp"] / value["tap_pp"] - 1.0,
         "compared_pp": value["tap_pp"],
         "tap_ratio": value["tap_pp"] / value["dac_pp"],

@@ -118,18 +118,22 @@ def raw_corner(env, vc, name="model_response"):
     return measure.f3db_hz(data["freq"], data["magnitude"]), spice.measured(log, "response_tone")
 
 
-def tone_terms(env, vc):
-    """Detection, tap and staircase terms of the tone through the DAC, the slave and both detectors at VC."""
+def tone_terms(env, vc, gain):
+    """Detection, tap and staircase terms of the tone through the DAC, the slave and both detectors at VC.
+
+    GAIN is the detectors' hold-node difference per volt of peak-to-peak difference.
+    """
     log = _run(spice.bench_deck(env, "model_tone", vc_level=vc), "model_tone", env)
-    return model_measure.tone_terms({name: spice.measured(log, name) for name in model_measure.TONE_NAMES})
+    return model_measure.tone_terms({name: spice.measured(log, name) for name in model_measure.TONE_NAMES}, gain)
 
 
-def comparator_trip_v(env):
-    """Signed trip point of the comparator after storage, at the hold nodes behind the detectors."""
+def comparator_trip(env):
+    """Signed trip point of the comparator after storage at the hold nodes, and the detectors' gain."""
     bench = _bench("comparator")
     log = _run(bench.deck(env), "model_comparator_trip", env)
-    result = trip.trip_point(trip.trials_from_log(log))
-    return result.threshold - result.stored
+    trials = trip.trials_from_log(log)
+    result = trip.trip_point(trials)
+    return result.threshold - result.stored, trip.detector_gain(trials)
 
 
 def core_terms(env, vc, dac_cm):
@@ -184,7 +188,11 @@ def parameters(env):
     print(f"corner against vc {slope / 1e3:.1f} kHz/V; tone run at vc {vc_tone:.4f} V, "
           f"f3dB {tone_hz / 1e3:.3f} kHz", flush=True)
 
-    tone = tone_terms(env, vc_tone)
+    # The comparator's trials give the detectors' gain, which refers the tone run's reading.
+    trip_v, gain = comparator_trip(env)
+    print(f"comparator trip point {trip_v * 1e3:+.3f} mV, detectors' gain {gain:.4f}", flush=True)
+
+    tone = tone_terms(env, vc_tone, gain)
     print(f"tone run: tap ratio {tone['tap_ratio']:.5f}, compared {tone['compared_pp'] * 1e3:.2f} mV pp, "
           f"output over tap {tone['balance'] * 100:+.3f} %, detection {tone['detection'] * 100:+.4f} %, "
           f"staircase {tone['staircase'] * 100:+.4f} %, DAC common mode {tone['dac_cm']:.4f} V", flush=True)
@@ -208,9 +216,6 @@ def parameters(env):
     print("tone error " + f"{tone_error * 100:+.4f} %: " + ", ".join(
         f"{name} {value * 100:+.4f} %" for name, value in split.items()), flush=True)
 
-    trip_v = comparator_trip_v(env)
-    print(f"comparator trip point {trip_v * 1e3:+.3f} mV", flush=True)
-
     return {
         "vc16_v": vc,
         "tuning": tuning,
@@ -223,6 +228,7 @@ def parameters(env):
         "split": split,
         "hand_over": hand_over,
         "trip_v": trip_v,
+        "detector_gain": gain,
     }
 
 
@@ -230,9 +236,10 @@ def predict(env):
     """Calibrated -3 dB frequency and code that the model gives for the current corner and draw."""
     found = parameters(env)
 
-    # A comparator that trips at +x needs the output that much above the tap. The search sees the
+    # A comparator that trips at +x needs the output x / gain above the tap. The search sees the
     # slave's corner through the DAC path, and the result is used through the signal path.
-    comparison = model.comparison_error(-found["trip_v"], found["compared_pp"], found["detection"])
+    comparison = model.comparison_error(-found["trip_v"] / found["detector_gain"], found["compared_pp"],
+                                        found["detection"])
     errors = model.Errors(comparison=comparison, tone=found["tone"], hand_over=found["hand_over"])
     tuning = found["tuning"]
     search_hz = found["raw_hz"] / (1 + found["hand_over"])

@@ -101,3 +101,19 @@ def latch_zero(trials):
     if slope <= 0:
         raise TripError("the latch's input does not rise with the hold-node difference")
     return mean_x - mean_y / slope
+
+
+def detector_gain(trials):
+    """Hold-node difference per volt of the output's peak-to-peak over the tap's, a straight line through the trials."""
+    if len(trials) < 2:
+        raise TripError("the detectors' gain needs two trials")
+    count = len(trials)
+    mean_x = sum(found.dpp for found in trials) / count
+    mean_y = sum(found.compared for found in trials) / count
+    spread = sum((found.dpp - mean_x) ** 2 for found in trials)
+    if spread <= 0:
+        raise TripError("the trials share one peak-to-peak difference")
+    slope = sum((found.dpp - mean_x) * (found.compared - mean_y) for found in trials) / spread
+    if slope <= 0:
+        raise TripError("the hold-node difference does not rise with the peak-to-peak difference")
+    return slope
