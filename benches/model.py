@@ -16,6 +16,8 @@ def main():
     print(f"calibration model, corner {env['corner']}, seed {env['seed'] or 'none'}", flush=True)
     result = model_runs.predict(env)
     print("trial codes " + " ".join(str(code) for code in result["trials"]), flush=True)
+    print("trials read above 200 kHz by " + ", ".join(
+        f"{margin * 100:+.3f} % at {code}" for code, margin in result["margins"]), flush=True)
     zero, middle, full = (value * 100 for value in result["tuning"].tracking)
     print(f"master tracking {zero:+.4f} % at code 0, {middle:+.4f} % at 16, {full:+.4f} % at 31", flush=True)
     print(f"detection {result['detection'] * 100:+.4f} % with the output {result['balance'] * 100:+.3f} % "

@@ -133,3 +133,12 @@ def test_balance_error_refers_the_ratio_to_200_khz():
     for ratio, corner in ((0.0, 200e3), (1.0, float("nan")), (1.0, -200e3)):
         with pytest.raises(ValueError):
             model.balance_error(ratio, corner)
+
+
+def test_margins_clear_a_bit_only_when_positive():
+    found = model.margins(202e3, Errors(comparison=-0.004))
+    assert [code for code, _ in found] == [16, 8, 12, 14, 15]
+    # code 16 reads 202 kHz x 0.996 = 201.19 kHz, 0.596 % above; code 15 reads 200.19 kHz, 0.093 % above
+    assert found[0][1] == pytest.approx(0.00596, abs=1e-5)
+    assert found[4][1] == pytest.approx(0.00093, abs=1e-5)
+    assert [margin > 0 for _, margin in found] == [True, False, False, False, True]

@@ -119,6 +119,13 @@ def search(raw_hz, errors, tuning=NOMINAL):
     return trials, code
 
 
+def margins(raw_hz, errors, tuning=NOMINAL):
+    """Each trial's code and how far its read corner lies above 200 kHz, relative; positive clears the bit."""
+    trials, _ = search(raw_hz, errors, tuning)
+    return [(code, corner_hz(raw_hz, code, tuning) * (1.0 + errors.comparison + errors.tone) / TARGET_HZ - 1.0)
+            for code in trials]
+
+
 def calibrated_hz(raw_hz, errors, tuning=NOMINAL):
     """-3 dB frequency in use after the search, from the corner RAW_HZ at code 16 during calibration."""
     _, code = search(raw_hz, errors, tuning)

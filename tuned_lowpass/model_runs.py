@@ -248,6 +248,7 @@ def predict(env):
     result.update({
         "comparison": comparison,
         "trials": trials,
+        "margins": model.margins(search_hz, errors, tuning),
         "code": code,
         "f3db_hz": model.calibrated_hz(search_hz, errors, tuning),
     })
