@@ -24,11 +24,13 @@ OP_SETTINGS = "optran 0 0 0 100n 40u 0"
 VC_SETTLED_V = 1e-3
 
 
-def core_circuit(path, drive_p, drive_n, vc_lines):
+def core_circuit(path, drive_p, drive_n, vc_lines, slave_first=False):
     """lpf_core behind the input multiplexer, loaded by the ADC and the peak detectors.
 
     PATH is "signal" or "dac": the multiplexer side that carries the drive. The drive lines
-    define nodes drive_p and drive_n; vc_lines define node vc.
+    define nodes drive_p and drive_n; vc_lines define node vc. SLAVE_FIRST puts lpf_core and the
+    multiplexer ahead of every other instance, so that a mismatch draw gives them the values that
+    the model's other decks give them.
     """
     if path not in ("signal", "dac"):
         raise ValueError(f"unknown path {path}")
@@ -66,17 +68,21 @@ def core_circuit(path, drive_p, drive_n, vc_lines):
             f"rsp drive_p {source_p} 1k",
             f"rsn drive_n {source_n} 1k",
         ]
+    slave = ["xdut slave_p slave_n outp outn vc vcm ib1 ib2 vdd 0 lpf_core",
+             "xmux inp inn dacp dacn slave_p slave_n g_sig g_dac 0 input_mux"]
+    if slave_first:
+        # ngspice draws each instance's mismatch in netlist order
+        lines = ["* slave and multiplexer first, for the same mismatch as in the model's decks", *slave, ""] + lines
     lines += [
         drive_p,
         drive_n,
         f"ridle1 {idle_p} vcm 10k",
         f"ridle2 {idle_n} vcm 10k",
-        "xmux inp inn dacp dacn slave_p slave_n g_sig g_dac 0 input_mux",
+        *([] if slave_first else [slave[1]]),
         "xcsp slave_p 0 cparasitic c=50f",
         "xcsn slave_n 0 cparasitic c=50f",
         "",
-        "xdut slave_p slave_n outp outn vc vcm ib1 ib2 vdd 0 lpf_core",
-        "",
+        *([] if slave_first else [slave[0], ""]),
         "* ADC and peak detector load, returned to the ADC's own reference",
         "vadc adcref 0 {vdd/2}",
         "cadc1 outp adcref 2p",
@@ -182,13 +188,13 @@ wrdata {name}_response.txt response
     return vc
 
 
-def small_signal(env, name, path, vc, frequencies, title, cm="{vdd/2}", sweep=False):
+def small_signal(env, name, path, vc, frequencies, title, cm="{vdd/2}", sweep=False, slave_first=False):
     """AC gains of the core behind the multiplexer at each of FREQUENCIES, vc set behind the filter.
 
     Returns per frequency the gain from the slave's input pins to its output, from the driven
     multiplexer inputs (inp and inn, or dacp and dacn) to the output, and from the drive to the
     slave's pins. CM is the drive's DC level. With SWEEP it also returns the -3 dB frequency of the
-    output over the driven multiplexer inputs.
+    output over the driven multiplexer inputs. SLAVE_FIRST is passed to core_circuit.
     """
     if not frequencies or any(not freq > 0 for freq in frequencies):
         raise ValueError(f"frequencies {frequencies} must be positive")
@@ -212,7 +218,7 @@ def small_signal(env, name, path, vc, frequencies, title, cm="{vdd/2}", sweep=Fa
         "unset wr_vecnames",
         f"wrdata {name}_response.txt response",
     ] if sweep else []
-    deck = spice.deck_head(env, title) + core_circuit(path, *drive, filtered_vc(vc)) + "\n".join([
+    deck = spice.deck_head(env, title) + core_circuit(path, *drive, filtered_vc(vc), slave_first) + "\n".join([
         ".control",
         "set num_threads=1",
         OP_SETTINGS,

@@ -26,10 +26,11 @@ MEASURED_PERIODS = 3
 SOURCE_GAIN = 0.2
 
 
-def tone_gain(env, name, vc, drive, periods=PERIODS, cm="{vdd/2}"):
+def tone_gain(env, name, vc, drive, periods=PERIODS, cm="{vdd/2}", slave_first=False):
     """Fundamental of the differential output over that of the slave's input, and the input's peak a side.
 
     The last MEASURED_PERIODS of PERIODS are measured, with the drive at the DC level CM.
+    SLAVE_FIRST is passed to core_circuit.
     """
     sources = (
         f"vdp drive_p 0 dc {cm} sin({cm} {drive:.6f} {TONE_HZ:g})",
@@ -37,7 +38,7 @@ def tone_gain(env, name, vc, drive, periods=PERIODS, cm="{vdd/2}"):
     )
     stop = periods / TONE_HZ
     deck = spice.deck_head(env, "Tone gain of the biquad core") + core_circuit(
-        "dac", *sources, filtered_vc(vc)) + f"""
+        "dac", *sources, filtered_vc(vc), slave_first) + f"""
 .options reltol=1e-5
 .control
 set num_threads=1

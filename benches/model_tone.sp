@@ -3,6 +3,11 @@ Calibration tone through the DAC, the slave, both detectors and the comparator o
 * control voltage level before the ripple filter, set by the model
 .param vc_level = 2.07
 
+* Slave and mux come first, because ngspice draws each instance's mismatch in netlist order and
+* the model's other decks start with them too.
+xcore slavep slaven outp outn vc vcm ib_op1 ib_op2 vdd 0 lpf_core
+xmux inp inn dacp dacn slavep slaven g_sig g_dac 0 input_mux
+
 * timing, in clocks of cal_ctrl at 3.2 MHz
 * The bench starts with uic from a 1 us supply ramp, because the operating point fails at slow
 * (timestep too small at iref, also behind a transient operating point). The supplies come up
@@ -75,12 +80,10 @@ xshift cal_en g_dac g_sig vdd vddh 0 level_shift
 vincm in_cm 0 PWL(0 0 1u {vdd/2})
 rinp in_cm inp 100
 rinn in_cm inn 100
-xmux inp inn dacp dacn slavep slaven g_sig g_dac 0 input_mux
 xwslp slavep 0 cparasitic c=50f
 xwsln slaven 0 cparasitic c=50f
 
 * slave with the ADC load
-xcore slavep slaven outp outn vc vcm ib_op1 ib_op2 vdd 0 lpf_core
 xwoutp outp 0 cparasitic c=100f
 xwoutn outn 0 cparasitic c=100f
 vadc adc_cm 0 PWL(0 0 1u {vdd/2})

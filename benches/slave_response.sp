@@ -3,6 +3,11 @@ Slave response at a fixed control voltage through the input mux's signal path
 * control voltage, set by the bench that runs this deck
 .param vc_level = 2.0
 
+* Slave and mux come first, because ngspice draws each instance's mismatch in netlist order and
+* the model's other decks start with them too.
+xcore slave_p slave_n outp outn vc vcm ib1 ib2 vdd 0 lpf_core
+xmux inp inn vcm vcm slave_p slave_n vddh 0 0 input_mux
+
 vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
 vcm vcm 0 {vdd/2}
@@ -12,16 +17,13 @@ vvc vc 0 {vc_level}
 ib1 vdd ib1 10u
 ib2 vdd ib2 10u
 
-* differential source at mid supply through the signal switches
+* differential source at mid supply into the signal switches
 vin_p src_p vcm dc 0 ac 0.5
 vin_n src_n vcm dc 0 ac -0.5
 rsrc_p src_p inp 100
 rsrc_n src_n inn 100
-xmux inp inn vcm vcm slave_p slave_n vddh 0 0 input_mux
 xwire_p slave_p 0 cparasitic c=50f
 xwire_n slave_n 0 cparasitic c=50f
-
-xcore slave_p slave_n outp outn vc vcm ib1 ib2 vdd 0 lpf_core
 
 * ADC load
 cadc_p outp 0 2p

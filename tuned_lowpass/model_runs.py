@@ -146,14 +146,15 @@ def core_terms(env, vc, dac_cm):
     core = _bench("core_bench")
     compression = _bench("core_compression")
     dac = core.small_signal(env, "model_core_dac", "dac", vc, [1e3, TONE_HZ], "Slave through the DAC path",
-                            cm=f"{dac_cm:.6f}", sweep=True)
+                            cm=f"{dac_cm:.6f}", sweep=True, slave_first=True)
     signal = core.small_signal(env, "model_core_signal", "signal", vc, [1e3], "Slave through the signal path",
-                               sweep=True)
+                               sweep=True, slave_first=True)
 
     # large tone at the draw's vc against the AC gain at the tone, over the same slave pins
     drive = TONE_PEAK_V / dac["input_gain"][1]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    large, peak = compression.tone_gain(env, "model_compression", vc, drive, COMPRESSION_PERIODS, f"{dac_cm:.6f}")
+    large, peak = compression.tone_gain(env, "model_compression", vc, drive, COMPRESSION_PERIODS, f"{dac_cm:.6f}",
+                                        slave_first=True)
     print(f"model_compression: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.1f} CPU-s",
           flush=True)
     if abs(peak / TONE_PEAK_V - 1) > TONE_PEAK_TOLERANCE:
