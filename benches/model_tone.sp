@@ -99,15 +99,21 @@ xcmp max_out max_tap min_out min_tap cmp_store cmp_latch cal_en cmp_out ib_cmp v
 
 * The loose truncation of the whole-circuit run (trtol 50) saves a fifth of the run. At tt it moved
 * the detection, tap and staircase terms by up to 0.07 % each but their sum by 0.01 %, because the
-* DAC's switching spikes enter dac_pp alike.
-.option trtol=50
+* DAC's switching spikes enter dac_pp alike. With 20 ns steps two draws of 30 stopped on timestep
+* too small in lpf_core at a tone step (10.94 us); steps of at most 10 ns passed one of them, and
+* the model reruns a draw that still stops with loose = 0.
+.param loose = 1
+.csparam loose = {loose}
 
 .control
 set num_threads=1
 save v(tapp) v(outp) v(dacp) v(dacn) v(max_out) v(max_tap) v(min_out) v(min_tap)
 let origin = lead * clk
 let stop = origin + 130 * clk + 50n
-tran 20n $&stop 0 20n uic
+if loose > 0
+  option trtol=50
+end
+tran 10n $&stop 0 10n uic
 
 * hold nodes at the end of storage and just before the latch
 let stored_at = origin + 64 * clk - 2n

@@ -123,7 +123,15 @@ def tone_terms(env, vc, gain):
 
     GAIN is the detectors' hold-node difference per volt of peak-to-peak difference.
     """
-    log = _run(spice.bench_deck(env, "model_tone", vc_level=vc), "model_tone", env)
+    try:
+        log = _run(spice.bench_deck(env, "model_tone", vc_level=vc), "model_tone", env)
+    except spice.SimulationError:
+        # Rerun at the default truncation, which took the draws that stopped at the loose one.
+        log = (env["dir"] / "model_tone.log").read_text() if (env["dir"] / "model_tone.log").exists() else ""
+        if "timestep too small" not in log.lower():
+            raise
+        print("tone run stopped on timestep too small, running it again at the default truncation", flush=True)
+        log = _run(spice.bench_deck(env, "model_tone", vc_level=vc, loose=0), "model_tone_tight", env)
     return model_measure.tone_terms({name: spice.measured(log, name) for name in model_measure.TONE_NAMES}, gain)
 
 
