@@ -1,13 +1,12 @@
 """External trim word on the whole circuit from power-up, then AC of the slave"""
 
 import argparse
-import importlib.util
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from tuned_lowpass import measure, spice, whole
+from tuned_lowpass import measure, model_runs, spice, whole
 
 RESET_RELEASE_US = 5.0
 STOP_US = 45.0
@@ -26,17 +25,6 @@ SUPPLY_UP_US = 1.0
 # vc is the mean over the last window, and its settling the change from the window before
 VC_WINDOW_US = 5.0
 CURRENT_WINDOW_US = 10.0
-
-CALIBRATION = Path(__file__).resolve().parent / "calibration.py"
-
-
-def calibration_bench():
-    """The calibration bench as a module, for its AC deck of the slave."""
-    spec = importlib.util.spec_from_file_location("calibration", CALIBRATION)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
 
 def pin_code(table, time, supply):
     """Trim word on the buffered trim pins at TIME; fails unless every bit is a logic level."""
@@ -141,9 +129,7 @@ def main():
           f"{VC_WINDOW_US:g} us before", flush=True)
 
     # small-signal response at the settled control voltage
-    spice.run(calibration_bench().ac_deck(env, vc), "response", workdir)
-    response = spice.read_table(workdir / "response.txt", ["freq", "magnitude"])
-    f3db = measure.f3db_hz(response["freq"], response["magnitude"])
+    f3db, _ = model_runs.raw_corner(env, vc, "response")
 
     print(f"code = {code}")
     print(f"done_low_pct = {done_low:.3f}")
