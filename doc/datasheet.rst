@@ -150,7 +150,7 @@ is nominal, and the range covers about -8 % (code 0) to +7.5 % (code 31).
 Electrical characteristics
 --------------------------
 
-Every figure below is from the clean-clone sign-off run named in the README's results, on the
+Every figure below is from the clean-clone sign-off run of commit 7aea0dd named in the README's results, unless the row says otherwise, on the
 schematic netlists with lpf_core and master_filter as their extractions, at the tt, slow and fast
 corners (slow: ss, 1.08 V, 3.0 V, -40 C; fast: ff, 1.32 V, 3.6 V, 85 C). Where a row was run at
 one corner, only the typical column is filled.
@@ -223,18 +223,16 @@ one corner, only the typical column is filled.
 Plots
 -----
 
-Each plot is drawn by ``scripts/datasheet_plots.py`` (``make plots``) from the run folders that
-``make test`` leaves under build/signoff, and its caption names the run.
-
-.. image:: response_corners.png
-
-.. image:: calibration_trajectory.png
-
-.. image:: thd_spectrum.png
-
-.. image:: noise_density.png
+``scripts/datasheet_plots.py`` (``make plots``) draws the response at the three corners against the
+ideal Butterworth, the calibration trajectory, the THD spectrum and the noise density from the run
+folders that ``make test`` leaves under build/signoff, and names the run in each caption. These
+plots are not committed yet. The layout pictures are:
 
 .. image:: lpf_core_layout.png
+
+.. image:: input_mux_layout.png
+
+.. image:: master_filter_layout.png
 
 Known limits
 ------------
