@@ -37,6 +37,12 @@ tracking sigma of 0.85 % (`signoff sim signoff/tuned_lowpass.toml model --corner
 30`, 22.6 CPU-minutes). Every other failure of that run is listed in `signoff/pending` with its
 reason.
 
+No clean-clone CI has run on the last revision. Its new rows were run one bench at a time
+(`signoff sim -j 1`): the DAC's common-mode loop (pm_dac_cm, 67.3 to 70.1 deg), the external-trim
+bench (word 20 at 206.87 kHz at tt), the junction forward bias in the stress bench (0.27 V at fast)
+and the model's per-draw detection error (at most 0.36 % over 30 draws at tt). The runs outside CI
+are recorded in doc/long_runs.rst and doc/crossings.rst.
+
 The calibrations ended at code 14 with vc at 2.065 V and 200.70 kHz (tt), at code 12 with vc at
 2.016 V and 198.72 kHz (slow), and at code 14 with vc at 2.097 V and 199.67 kHz (fast);
 `make calibrate` prints the code and vc at tt.
