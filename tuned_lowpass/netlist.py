@@ -97,6 +97,19 @@ def mos_devices(cells, top, path, nets):
 PAIRS = (("g", "s"), ("g", "d"), ("d", "s"), ("d", "b"), ("s", "b"))
 
 
+def _waves(name, terminals, voltages):
+    """Waveform of each terminal of device NAME; net 0 is ground."""
+    waves = {}
+    for terminal, net in terminals.items():
+        if net == "0":
+            waves[terminal] = 0.0
+        elif net in voltages:
+            waves[terminal] = voltages[net]
+        else:
+            raise NetlistError(f"{name}: no waveform for net {net}")
+    return waves
+
+
 def worst_pairs(devices, voltages):
     """Largest |V| of each terminal pair for each device class: {(class, pair): (volts, device)}.
 
@@ -104,14 +117,7 @@ def worst_pairs(devices, voltages):
     """
     worst = {}
     for name, kind, terminals in devices:
-        waves = {}
-        for terminal, net in terminals.items():
-            if net == "0":
-                waves[terminal] = 0.0
-            elif net in voltages:
-                waves[terminal] = voltages[net]
-            else:
-                raise NetlistError(f"{name}: no waveform for net {net}")
+        waves = _waves(name, terminals, voltages)
         for first, second in PAIRS:
             difference = waves[first] - waves[second]
             peak = float(abs(difference).max()) if hasattr(difference, "max") else abs(difference)
@@ -132,15 +138,7 @@ def worst_forward(devices, voltages):
     worst = None
     for name, kind, terminals in devices:
         sign = 1.0 if kind.endswith("pmos") else -1.0
-        waves = {}
-        for terminal in ("d", "s", "b"):
-            net = terminals[terminal]
-            if net == "0":
-                waves[terminal] = 0.0
-            elif net in voltages:
-                waves[terminal] = voltages[net]
-            else:
-                raise NetlistError(f"{name}: no waveform for net {net}")
+        waves = _waves(name, terminals, voltages)
         for terminal in ("d", "s"):
             bias = sign * (np.asarray(waves[terminal]) - np.asarray(waves["b"]))
             peak = float(np.max(bias))
