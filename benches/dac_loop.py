@@ -36,7 +36,13 @@ def main():
     workdir = env["dir"]
     dac = open_dac((spice.ROOT / "cells" / "sine_dac.spice").read_text())
     body = (spice.ROOT / "benches" / "dac_loop_gain.sp").read_text()
-    deck = spice.deck_head(env, "DAC common-mode loop gain") + dac + "\n" + body + ".end\n"
+    # The level shifter's latch is bistable, and with it unset the operating point failed at tt
+    # (gmin and source stepping, then the transient fallback). Start it in the calibration
+    # position that cal_en sets, and the DAC's outputs at their common mode.
+    vddh, vdd = env["vddh"], env["vdd"]
+    nodeset = (f".nodeset v(xshift.na)={vddh:.4g} v(xshift.nb)={2 * vddh / 3:.4g} "
+               f"v(g_dac)={vddh:.4g} v(g_sig)=0 v(dacp)={vdd / 2:.4g} v(dacn)={vdd / 2:.4g}\n")
+    deck = spice.deck_head(env, "DAC common-mode loop gain") + dac + "\n" + nodeset + body + ".end\n"
     spice.run(deck, "dac_loop_gain", workdir)
 
     # worst step

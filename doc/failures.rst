@@ -363,3 +363,20 @@ Mux closed on both paths while vdd was down
    at a kit cell's internal node on its own edges. The hand-over bench's excursions moved to
    85.8 mV (hand-over) and 27.2 mV (hand-back) at slow, against 16.7 and 58.2 mV before, because
    the DAC switch now closes a little later.
+
+DAC switch held open at slow by its own safe-state pull-down
+   The clean-clone CI of cbaea20 gave 1.9e15 Ohm for the DAC-path switches at slow, and with
+   them open the slow calibration ended at 217.94 kHz and the detection bench read 100 %. The
+   level shifter's new pull-down on the DAC switch's gate had its gate on vcasn, which is two
+   thirds of vddh (2.0 V at slow), not one third as its comment read, so it drew more than the
+   output PMOS could give with 0.93 V of drive at ss, -40 C: the switch's gate stopped at 0.64 V.
+   Its gate is now on vcasp (vddh/3). In `signoff sim dac --corner slow` the switches read
+   90.7 Ohm, the slow calibration ends at code 12, 198.71 kHz, and the stress bench's forward
+   bias at fast is unchanged at 0.266 V. The fix and the fault came in one commit with only the
+   hand-over bench run at slow, which does not read the switch's resistance.
+
+DAC loop-gain bench without an operating point at tt
+   The same CI run's DAC loop-gain bench stopped at tt: gmin and source stepping failed and the
+   transient fallback gave 'timestep too small'. The level shifter's latch and the DAC's outputs,
+   whose common mode the broken loop no longer sets, had no starting point. The bench now sets
+   the latch in the calibration position and the DAC outputs at vdd/2 with .nodeset.
