@@ -38,10 +38,10 @@ def main():
     body = (spice.ROOT / "benches" / "dac_loop_gain.sp").read_text()
     # The level shifter's latch is bistable, and with it unset the operating point failed at tt
     # (gmin and source stepping, then the transient fallback). Start it in the calibration
-    # position that cal_en sets, and the DAC's outputs at their common mode.
-    vddh, vdd = env["vddh"], env["vdd"]
+    # position that cal_en sets. Setting the DAC's outputs at vdd/2 as well made tt fail again.
+    vddh = env["vddh"]
     nodeset = (f".nodeset v(xshift.na)={vddh:.4g} v(xshift.nb)={2 * vddh / 3:.4g} "
-               f"v(g_dac)={vddh:.4g} v(g_sig)=0 v(dacp)={vdd / 2:.4g} v(dacn)={vdd / 2:.4g}\n")
+               f"v(g_dac)={vddh:.4g} v(g_sig)=0\n")
     deck = spice.deck_head(env, "DAC common-mode loop gain") + dac + "\n" + nodeset + body + ".end\n"
     spice.run(deck, "dac_loop_gain", workdir)
 
