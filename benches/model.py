@@ -31,6 +31,9 @@ def main():
     print(f"master_tracking_pct = {middle:.4f}")
     print(f"master_tracking0_pct = {zero:.4f}")
     print(f"master_tracking31_pct = {full:.4f}")
+    # C_X's base in units, from the master deck's copies of the bank; no row, because it enters
+    # f3db_khz through the bank's ratios, and make mc-residual replays each draw from it
+    print(f"base_units = {result['tuning'].base_units:.5f}")
     print(f"raw_khz = {result['raw_hz'] / 1e3:.3f}")
     print(f"detection_error_pct = {abs(result['detection']) * 100:.4f}")
     print(f"tap_ratio = {result['tap_ratio']:.5f}")
