@@ -87,33 +87,31 @@ def trip_point(trials):
     return Trip(low, high, sum(stored) / len(stored))
 
 
+def _rising_line(xs, ys, what):
+    """Least-squares line through (xs, ys); its slope and the means. WHAT names the pair in errors."""
+    if len(xs) < 2:
+        raise TripError(f"a line of {what} needs two trials")
+    mean_x = sum(xs) / len(xs)
+    mean_y = sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread <= 0:
+        raise TripError(f"the trials share one value in the line of {what}")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    if slope <= 0:
+        raise TripError(f"{what}: the second does not rise with the first")
+    return slope, mean_x, mean_y
+
+
 def latch_zero(trials):
     """Hold-node difference where a straight-line fit of the latch's input through the trials is zero."""
-    if len(trials) < 2:
-        raise TripError("a line through the latch's input needs two trials")
-    count = len(trials)
-    mean_x = sum(found.compared for found in trials) / count
-    mean_y = sum(found.latch_input for found in trials) / count
-    spread = sum((found.compared - mean_x) ** 2 for found in trials)
-    if spread <= 0:
-        raise TripError("the trials share one hold-node difference")
-    slope = sum((found.compared - mean_x) * (found.latch_input - mean_y) for found in trials) / spread
-    if slope <= 0:
-        raise TripError("the latch's input does not rise with the hold-node difference")
+    slope, mean_x, mean_y = _rising_line([found.compared for found in trials],
+                                         [found.latch_input for found in trials],
+                                         "the hold-node difference against the latch's input")
     return mean_x - mean_y / slope
 
 
 def detector_gain(trials):
     """Hold-node difference per volt of the output's peak-to-peak over the tap's, a straight line through the trials."""
-    if len(trials) < 2:
-        raise TripError("the detectors' gain needs two trials")
-    count = len(trials)
-    mean_x = sum(found.dpp for found in trials) / count
-    mean_y = sum(found.compared for found in trials) / count
-    spread = sum((found.dpp - mean_x) ** 2 for found in trials)
-    if spread <= 0:
-        raise TripError("the trials share one peak-to-peak difference")
-    slope = sum((found.dpp - mean_x) * (found.compared - mean_y) for found in trials) / spread
-    if slope <= 0:
-        raise TripError("the hold-node difference does not rise with the peak-to-peak difference")
+    slope, _, _ = _rising_line([found.dpp for found in trials], [found.compared for found in trials],
+                               "the peak-to-peak difference against the hold-node difference")
     return slope
