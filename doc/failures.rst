@@ -380,3 +380,15 @@ DAC loop-gain bench without an operating point at tt
    transient fallback gave 'timestep too small'. The level shifter's latch and the DAC's outputs,
    whose common mode the broken loop no longer sets, had no starting point. The bench now sets
    the latch in the calibration position and the DAC outputs at vdd/2 with .nodeset.
+
+Model tone run without an operating point at slow
+   The model's tone run, which drives the slave from the real DAC, dac_load and input_mux, found
+   no operating point at slow. It now starts from a supply ramp with uic and takes steps of at
+   most 10 ns. A draw whose tone run still stops on 'timestep too small' is run again at the
+   default truncation, and the model bench says so in its log.
+
+Slave drawn differently in each model deck of one draw
+   ngspice draws each instance's mismatch in netlist order, so the slave's draw in the tone run,
+   the master run and the AC runs of one draw depended on what each deck placed ahead of it.
+   Every model deck that holds lpf_core and input_mux now instantiates them first, so the slave
+   has the same mismatch in all runs of one draw.
