@@ -22,7 +22,7 @@ help:
 	@echo "  make signoff        signoff run of both configurations, after make layout"
 	@echo "  make crossings      block benches and two calibrations at the corner crossings (about 190 min)"
 	@echo "  make master-spread  master at code 16 over 20 draws, one block's mismatch at a time (about 40 min)"
-	@echo "  make mc-residual    model bench over 30 draws, then the model over 10,000 draws (about 25 min)"
+	@echo "  make mc-residual    model bench over 30 draws, then the model over 10,000 draws (about 80 min)"
 	@echo "  make thd-master     THD with the clocked master at the typical and the lowest code (about 30 min)"
 	@echo "  make drift-search   whole searches at -40 and 85 C, each word held at the other end (about 45 min)"
 	@echo "  make plots          datasheet plots from the run folders that make test leaves (seconds)"
@@ -73,7 +73,7 @@ master-spread:
 	signoff sim scripts/master_spread.toml master_split --corner tt --samples 20 -j 2
 
 # The model over 10,000 draws from the spreads of the model bench's 30 draws at tt, outside CI
-# (about 25 CPU-minutes, 3 jobs at once)
+# (about 80 CPU-minutes, 3 jobs at once)
 mc-residual:
 	signoff sim $(CONFIG) model --corner tt --samples 30 -j 3
 	$(PYTHON) scripts/mc_residual.py

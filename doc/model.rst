@@ -279,7 +279,38 @@ A draw without mismatch takes 152 CPU-seconds at tt on one thread: 101 in the to
 the master run, 13 in the compression run, 11 in the comparator's trials and 12 in AC runs.
 Before the tone run went through the real DAC, a draw took 40 CPU-seconds.
 
-DRAWS_PLACEHOLDER
+The 30 fixed-seed draws at tt of the clean-clone CI rehearsal of commit 8a99f99 (the model bench
+in ``signoff run``, lpf_core and master_filter as their extractions, the rest schematic) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Result
+     - Row
+   * - Calibrated corner, least to greatest
+     - 197.72 to 203.07 kHz
+     - fc_model_mismatch, 192 to 208 kHz
+   * - Final codes
+     - 7 to 19
+     - none
+   * - Replica tracking at code 16, sigma
+     - 0.856 %
+     - master_spread, 1.5 %
+   * - Detection error, worst draw
+     - 0.482 %
+     - detection_draws, 0.6 %
+
+``make mc-residual`` takes the block terms of those 30 draws (the slave's own corner at code 16,
+the tracking at code 16 and its differences at codes 0 and 31, C_X's base, the comparison, the
+tone and the hand-over), checks that each draw replays to its printed corner within 0.01 kHz, and
+then draws every term on its own from a normal distribution with the 30 draws' mean and sigma.
+The terms are taken as independent, although the tone term and the slave's own corner share the
+slave's devices. On the 30 draws above (``python3 scripts/mc_residual.py``, seed 20261223) the 30
+draws replayed, and the 10,000 draws gave a mean of 200.34 kHz and a sigma of 1.45 kHz, from
+194.05 to 206.47 kHz. Every draw lay inside 192 to 208 kHz, and 9,935 inside 196 to 204 kHz. The
+extremes come from the tone term at about 2.6 % and 3.1 %, near 4 sigma of its 0.69 %.
 
 What the model leaves out
 -------------------------

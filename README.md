@@ -152,7 +152,7 @@ means that every failure is on the list in `signoff/pending`.
 | `make logic` | Runs the logic testbench in Icarus |
 | `make crossings` | Runs each block's shortest benches and two calibrations where the corners cross, outside CI, and writes doc/crossings.rst (about 190 CPU-minutes) |
 | `make master-spread` | Runs the master at code 16 over 20 draws at tt with the mismatch of one block at a time and prints vc and the replica's tracking error for each (about 40 CPU-minutes) |
-| `make mc-residual` | Runs the model bench's 30 draws at tt, then the model over 10,000 draws from their block spreads, and prints the yield, the worst draws and every miss (about 25 CPU-minutes) |
+| `make mc-residual` | Runs the model bench's 30 draws at tt, then the model over 10,000 draws from their block spreads, and prints the yield, the worst draws and every miss (about 80 CPU-minutes) |
 | `make thd-master` | Runs THD on the whole circuit in external-trim mode with the clocked master, at code 14 (tt) and code 0 (fast, -40 C) (about 30 CPU-minutes) |
 | `make plots` | Draws the datasheet's plots from the run folders that `make test` leaves (needs matplotlib) |
 
