@@ -132,7 +132,7 @@ def main():
     parser.add_argument("--calibration", type=Path, default=ROOT / "build/signoff/tuned_lowpass/spec/calibration",
                         help="folder with one calibration run folder a corner")
     parser.add_argument("--thd", type=Path, default=ROOT / "build/signoff/lpf_core/spec/thd/tt")
-    parser.add_argument("--noise", type=Path, default=ROOT / "build/signoff/tuned_lowpass/spec/noise/tt_temp_85")
+    parser.add_argument("--noise", type=Path, default=ROOT / "build/signoff/tuned_lowpass/spec/noise/slow_temp_85")
     parser.add_argument("--run", default="signoff run", help="the command that made the folders, for the captions")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args()
@@ -141,7 +141,7 @@ def main():
     response(args.calibration, args.out, f"schematic runs, extraction of lpf_core: {tag}, calibration bench")
     trajectory(args.calibration / "tt", args.out, f"schematic runs, extraction of lpf_core: {tag}, calibration bench at tt")
     spectrum(args.thd, args.out, f"extraction of lpf_core: {tag}, thd bench at tt")
-    noise(args.noise, args.out, f"schematic runs, extraction of lpf_core: {tag}, noise bench at tt, 85 C")
+    noise(args.noise, args.out, f"schematic runs, extraction of lpf_core: {tag}, noise bench at slow, 85 C")
     return 0
 
 
