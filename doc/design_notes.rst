@@ -64,12 +64,16 @@ Damping branch
 
 Branches with a small poly share
    The published R-MOSFET branch splits its resistance between poly and a triode device. Here the
-   poly is 3 squares (about 0.8 kOhm) and the hv NMOS (2.4u/16u) carries about 0.99 of each
+   poly is 3 squares (about 0.8 kOhm) and the hv NMOS (2.64u/16u) carries about 0.99 of each
    66.3 kOhm branch. In series with poly, the device's square-law term returns as a cubic that
    compressed the calibration tone by about 1 % at fast, -40 C, code 0; alone, its even-order
    term cancels in the balanced core. The tone's compression is now under 0.3 % at every point
-   run (compression benches, schematic). The cost is a vc range of 1.95 to 2.60 V, a third more
-   gate load on vc, and about 0.3 % of corner per mV of the core's common mode.
+   run (compression benches, schematic). The cost is a vc range of 1.89 to 2.43 V at the corners'
+   supplies (2.59 V at slow, 85 C with vdd at 1.32 V), 1.73 pF of gate on vc against 1.18 pF
+   before, a passband gain that moves by 0.20 to 0.34 % per mV of the second opamp's output
+   common mode against the input's, and even-order distortion that only the halves' matching
+   cancels. The design review of this change is in the design review findings, Review of the
+   branch share.
 
 Master loop
 -----------

@@ -328,3 +328,87 @@ other block as its schematic, unless a row says otherwise.
        are now longer (8u/4u and 40u/2u), and the whole master gives 0.71 % over 20 draws.
      - ``model`` bench, row master_spread (0.85 % over 30 draws at tt); ``make master-spread``
 
+
+Review of the branch share
+--------------------------
+
+The slave's unit branch changed after the plan from a poly resistor with a large share to a
+3-square poly in series with a 2.64u x 16u hv NMOS that carries about 0.99 of the branch. This
+change was reviewed as the plan was, by a reviewer with no part in it, on commit 8e5733e. The
+figures come from single-thread ``signoff sim`` runs of the master bench at slow, 85 C with vdd at
+1.2 and 1.32 V and of thd_lowest at fast, -40 C (schematic, lpf_core extracted), and from scratch
+decks outside the project that set vc, vcm and the bias currents from ideal sources (a unit branch
+and the replica's chains at DC, and the lpf_core schematic behind input_mux with 30 mismatch
+seeds at DC and 1 kHz and 5 seeds at 10 kHz). The scratch decks reproduce the project's vc at slow,
+85 C, code 31 to 4 mV and HD3 at fast, -40 C, code 0 to 0.2 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The triode channels sit at vdd/2, so vc at code 31 follows the core supply. At slow, 85 C
+       with vddh at 3.0 V, vc is 2.425, 2.504 and 2.585 V at vdd 1.08, 1.2 and 1.32 V, and the
+       margin to the rail is 0.332, 0.249 and 0.166 V against 0.3 V. The slow corner pairs vddh
+       3.0 V with vdd 1.08 V only, so CI and the crossings do not reach this case.
+     - serious
+     - Not mended. The estimate is a lower-vdsat output source in the integrator (about 0.15 V,
+       0.09 V gained) with triode devices 5 % wider (0.06 V), about 1 dB of THD at fast, -40 C,
+       code 0, then THD and the integrator's phase margin run again.
+     - master bench at slow, 85 C, vdd 1.32 V; *pending* (vc_margin_supply)
+   * - H2
+     - Under mismatch the devices' even-order term reaches the output at fast, -40 C, code 0. HD2
+       at 0.2 V peak a side is -144 dB without mismatch and -62.5 to -94.4 dB over 5 seeds, so THD
+       at 800 mVpp is -58.9 to -61.8 dB in the schematic, four of five under thd_lowest's -60 dB.
+       At the specification's 400 mVpp this scales to about -67 dB, so the locked THD row holds
+       and the -70 dB stretch is borderline.
+     - moderate
+     - Not mended. Larger triode devices lower HD2 with the gain's mismatch (H5). Every THD run of
+       the project is without mismatch.
+     - *pending* (thd_mismatch)
+   * - H3
+     - The replica carries about 0.165 V a device, where a slave device rests at Vds = 0, and the
+       triode curvature makes their ratio drift with temperature. The replica's resistance over
+       the slave branch's at code 14's vc is 0.9894 at -40 C and 0.9995 at 85 C (fast), 0.9929 and
+       1.0005 (tt), so a word frozen cold moves the slave by 0.6 to 1.0 % when hot, against the
+       architecture's 0.7 % drift line. make drift-search measured +1.08 and -1.10 % at tt and
+       CI's drift bench 196.7 to 202.75 kHz at fast.
+     - moderate
+     - Not mended. Halving the replica's span cuts the term by four but doubles the weight of the
+       integrator's offset. The 4 % row holds with the drift measured.
+     - drift bench (rows drift_low and drift_high, met); *pending* (replica_curvature)
+   * - H4
+     - A branch's conductance follows the potential of its driven terminal, so the core's gain
+       follows k (V_in,cm - V_out,cm), with k from 0.20 %/mV (tt) to 0.34 %/mV (fast, -40 C,
+       code 0), while the corner does not move (+20 mV of input common mode moved f-3dB by at most
+       0.004 %). The calibration reads the DAC path's gain, so the DAC's common mode against the
+       core's output enters the result: dac_cm's 3 mV allows 0.6 to 1.0 %, the recorded 0.16 to
+       1.53 mV give at most 0.5 %, and the core's output common mode has 1.5 mV sigma over 30 draws.
+     - moderate
+     - Not mended. Referring the DAC's common-mode loop to the slave's output common mode during
+       calibration cancels the term. The model's draws run at tt only, where k is smallest.
+     - model bench; *pending* (common_mode_gain)
+   * - H5
+     - The pending reason for the core's gain mismatch named Vth mismatch at about 0.5 % sigma.
+       With mismatch on the branches alone the gain's sigma is 0.226 % (tt) and 0.324 % (fast,
+       -40 C, code 0), the opamps alone give 0.302 and 0.502 % through the output common mode
+       (H4), and all devices 0.369 and 0.580 % (schematic). CI's extraction gives about 1.5 times
+       these, not traced. Holding the output common mode alone still leaves the branches at 0.68
+       and 0.97 % at 3 sigma against 0.5 %.
+     - moderate
+     - Not mended. Four times the device area at the same W/L gives 0.16 % a device, but 6.9 pF
+       of gate on vc (1.73 pF now), a slower ripple filter and four times the replica. The reason
+       in ``signoff/pending`` now names both terms.
+     - ``gain`` and ``gain_lowest`` benches, missed, *pending*
+   * - H6
+     - The design notes gave the device as 2.4u/16u (the cell has 2.64u), vc as 1.95 to 2.60 V
+       (runs give 1.891 to 2.425 V at the corners' supplies and 2.585 V at vdd 1.32 V) and the
+       common-mode sensitivity against the core's input, where it is the second opamp's output.
+     - minor
+     - The pending list and the datasheet give the measured figures.
+     - this table

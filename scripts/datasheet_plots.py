@@ -55,7 +55,7 @@ def response(runs, out, source):
     axis.semilogx(freq, -10 * np.log10(1 + (freq / TARGET_HZ) ** 4), "k--", lw=1, label="Butterworth, 200 kHz")
     for corner in CORNERS:
         folder = runs / corner
-        table = spice.read_table(folder / "slave_response.txt", ["freq", "magnitude"])
+        table = spice.read_table(folder / "response.txt", ["freq", "magnitude"])
         gain = 20 * np.log10(table["magnitude"] / table["magnitude"][0])
         f3db = measure.f3db_hz(table["freq"], table["magnitude"])
         code = int(printed(folder, "code"))

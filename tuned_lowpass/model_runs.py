@@ -114,7 +114,11 @@ def master_vc(env, code, window_ends=MASTER_WINDOW_ENDS):
 def raw_corner(env, vc, name="model_response"):
     """Slave's -3 dB frequency through the mux's signal path at control voltage VC, and its |H| at the tone."""
     log = _run(spice.bench_deck(env, "slave_response", vc_level=vc), name, env)
-    data = spice.read_table(env["dir"] / "slave_response.txt", ["freq", "magnitude"])
+
+    # keep each run's response under its own name, so the calibrated one is not overwritten
+    table = env["dir"] / f"{name}.txt"
+    (env["dir"] / "slave_response.txt").replace(table)
+    data = spice.read_table(table, ["freq", "magnitude"])
     return measure.f3db_hz(data["freq"], data["magnitude"]), spice.measured(log, "response_tone")
 
 
