@@ -392,3 +392,9 @@ Slave drawn differently in each model deck of one draw
    the master run and the AC runs of one draw depended on what each deck placed ahead of it.
    Every model deck that holds lpf_core and input_mux now instantiates them first, so the slave
    has the same mismatch in all runs of one draw.
+
+Calibrated response overwritten by the model's runs
+   Every AC run of the slave wrote slave_response.txt, and the calibration bench calls the model
+   after its own AC run of the calibrated slave, so the file it left held the model's last run at
+   the tone's balance. The first response plot showed 200.0 kHz at all three corners. Each run's
+   table is now kept under its run's name (response.txt for the calibrated slave).
