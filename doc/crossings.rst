@@ -4,7 +4,7 @@ Crossings of the corners
 These runs put each block's shortest benches, and the whole-circuit calibration, where
 the corners cross: temperature and supply against the process corner, and passives
 against transistors. They are not part of CI. The tables below are written by
-scripts/crossings.py (make crossings) from one run on commit c9255f7, with lpf_core and
+scripts/crossings.py (make crossings) from one run on commit 8e5733e, with lpf_core and
 master_filter as their extractions and every other block as its schematic. A missed row
 is a miss of that crossing, not of the sign-off.
 
@@ -13,7 +13,7 @@ slow, 85 C (slow_hot)
 
 The run failed: signoff sim exited 1.
 
-Wall time 24.0 minutes.
+Wall time 38.3 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -140,43 +140,43 @@ Wall time 24.0 minutes.
      - met on the schematic
    * - DAC output common mode against vcm with the tone running
      - at least 0, at most 3
-     - none
+     - 1.5559
      - mV
-     - 
-     - not measured
+     - slow temp=85.0
+     - met on the schematic
    * - Least Vds beyond Vdsat of the DAC's saturated devices over the tone, at every corner
      - at least 50
-     - none
+     - 10.198
      - mV
-     - 
-     - not measured
+     - slow temp=85.0
+     - missed on the schematic
    * - tapp peak-to-peak over its fundamental's, as a deviation from a clean 16-step staircase's 1.0064
      - at least 0, at most 0.3
-     - none
+     - 0.095557
      - %
-     - 
-     - not measured
+     - slow temp=85.0
+     - met on the schematic
    * - tapn peak-to-peak over its fundamental's, as a deviation from a clean 16-step staircase's 1.0064
      - at least 0, at most 0.3
-     - none
+     - 0.0123
      - %
-     - 
-     - not measured
+     - slow temp=85.0
+     - met on the schematic
    * - On-resistance of the input mux's DAC-path switches, largest over the tone
      - at least 0, at most 130
-     - none
+     - 153.18
      - Ohm
-     - 
-     - not measured
+     - slow temp=85.0
+     - missed on the schematic
    * - Phase margin of the DAC's common-mode loop, slow amplifier and fast path together, worse of the idle and top steps
      - at least 55
-     - 72.65
+     - 72.67
      - deg
      - slow temp=85.0
      - met on the schematic
    * - Hold-node reading of output against tap peak-to-peak, less the true difference, worst over vc swept either side of 200 kHz, in % of the tap's peak-to-peak
      - at least 0, at most 0.3
-     - 3.3281
+     - 3.3286
      - %
      - slow temp=85.0
      - missed on the schematic
@@ -204,7 +204,7 @@ fast, 85 C, vdd 1.08 V (fast_hot_low)
 
 The run failed: signoff sim exited 1.
 
-Wall time 28.0 minutes.
+Wall time 49.3 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -331,7 +331,7 @@ Wall time 28.0 minutes.
      - met on the schematic
    * - DAC output common mode against vcm with the tone running
      - at least 0, at most 3
-     - 0.15786
+     - 0.15826
      - mV
      - fast vdd=1.08
      - met on the schematic
@@ -343,19 +343,19 @@ Wall time 28.0 minutes.
      - missed on the schematic
    * - tapp peak-to-peak over its fundamental's, as a deviation from a clean 16-step staircase's 1.0064
      - at least 0, at most 0.3
-     - 0.13939
+     - 0.14006
      - %
      - fast vdd=1.08
      - met on the schematic
    * - tapn peak-to-peak over its fundamental's, as a deviation from a clean 16-step staircase's 1.0064
      - at least 0, at most 0.3
-     - 0.01509
+     - 0.015098
      - %
      - fast vdd=1.08
      - met on the schematic
    * - On-resistance of the input mux's DAC-path switches, largest over the tone
      - at least 0, at most 130
-     - 103.12
+     - 103.3
      - Ohm
      - fast vdd=1.08
      - met on the schematic
@@ -367,7 +367,7 @@ Wall time 28.0 minutes.
      - met on the schematic
    * - Hold-node reading of output against tap peak-to-peak, less the true difference, worst over vc swept either side of 200 kHz, in % of the tap's peak-to-peak
      - at least 0, at most 0.3
-     - 2.8263
+     - 2.8261
      - %
      - fast vdd=1.08
      - missed on the schematic
@@ -385,7 +385,7 @@ Wall time 28.0 minutes.
      - missed on the schematic
    * - Detectors' reading of a change of peak-to-peak over the true change, from the ends of the detection sweep
      - at least 0.5, at most 1.05
-     - 0.81539
+     - 0.81538
      - 
      - fast vdd=1.08
      - met on the schematic
@@ -395,7 +395,7 @@ fast, -40 C (fast_cold)
 
 The run failed: signoff sim exited 1.
 
-Wall time 25.2 minutes.
+Wall time 56.5 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -522,61 +522,61 @@ Wall time 25.2 minutes.
      - met on the schematic
    * - DAC output common mode against vcm with the tone running
      - at least 0, at most 3
-     - 0.39152
+     - none
      - mV
-     - fast temp=-40.0
-     - met on the schematic
+     - 
+     - not measured
    * - Least Vds beyond Vdsat of the DAC's saturated devices over the tone, at every corner
      - at least 50
-     - 89.548
+     - none
      - mV
-     - fast temp=-40.0
-     - met on the schematic
+     - 
+     - not measured
    * - tapp peak-to-peak over its fundamental's, as a deviation from a clean 16-step staircase's 1.0064
      - at least 0, at most 0.3
-     - 0.12277
+     - none
      - %
-     - fast temp=-40.0
-     - met on the schematic
+     - 
+     - not measured
    * - tapn peak-to-peak over its fundamental's, as a deviation from a clean 16-step staircase's 1.0064
      - at least 0, at most 0.3
-     - 0.031753
+     - none
      - %
-     - fast temp=-40.0
-     - met on the schematic
+     - 
+     - not measured
    * - On-resistance of the input mux's DAC-path switches, largest over the tone
      - at least 0, at most 130
-     - 65.456
+     - none
      - Ohm
-     - fast temp=-40.0
-     - met on the schematic
+     - 
+     - not measured
    * - Phase margin of the DAC's common-mode loop, slow amplifier and fast path together, worse of the idle and top steps
      - at least 55
-     - 64.07
+     - none
      - deg
-     - fast temp=-40.0
-     - met on the schematic
+     - 
+     - not measured
    * - Hold-node reading of output against tap peak-to-peak, less the true difference, worst over vc swept either side of 200 kHz, in % of the tap's peak-to-peak
      - at least 0, at most 0.3
-     - 3.3537
+     - 3.3539
      - %
      - fast temp=-40.0
      - missed on the schematic
    * - Change of the output over tap ratio at the lower vc of the detection sweep, the slave's corner moved by at least 5 %
      - at least 5
-     - 4.624
+     - 4.6241
      - %
      - fast temp=-40.0
      - missed on the schematic
    * - Change of the output over tap ratio at the higher vc of the detection sweep, the slave's corner moved by at least 5 %
      - at least 5
-     - 2.7903
+     - 2.7902
      - %
      - fast temp=-40.0
      - missed on the schematic
    * - Detectors' reading of a change of peak-to-peak over the true change, from the ends of the detection sweep
      - at least 0.5, at most 1.05
-     - 0.88456
+     - 0.88457
      - 
      - fast temp=-40.0
      - met on the schematic
@@ -586,7 +586,7 @@ ss devices, bcs resistors and capacitors, -40 C (ss_bcs)
 
 The run failed: signoff sim exited 1.
 
-Wall time 30.8 minutes.
+Wall time 37.8 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -713,71 +713,71 @@ Wall time 30.8 minutes.
      - met on the schematic
    * - DAC output common mode against vcm with the tone running
      - at least 0, at most 3
-     - 1.2242
+     - 1.2245
      - mV
      - ss_bcs
      - met on the schematic
    * - Least Vds beyond Vdsat of the DAC's saturated devices over the tone, at every corner
      - at least 50
-     - 66.974
+     - 66.971
      - mV
      - ss_bcs
      - met on the schematic
    * - tapp peak-to-peak over its fundamental's, as a deviation from a clean 16-step staircase's 1.0064
      - at least 0, at most 0.3
-     - 0.10497
+     - 0.10486
      - %
      - ss_bcs
      - met on the schematic
    * - tapn peak-to-peak over its fundamental's, as a deviation from a clean 16-step staircase's 1.0064
      - at least 0, at most 0.3
-     - 0.010523
+     - 0.010638
      - %
      - ss_bcs
      - met on the schematic
    * - On-resistance of the input mux's DAC-path switches, largest over the tone
      - at least 0, at most 130
-     - 89.204
+     - 89.404
      - Ohm
      - ss_bcs
      - met on the schematic
    * - Phase margin of the DAC's common-mode loop, slow amplifier and fast path together, worse of the idle and top steps
      - at least 55
-     - 67.17
+     - 67.19
      - deg
      - ss_bcs
      - met on the schematic
    * - Hold-node reading of output against tap peak-to-peak, less the true difference, worst over vc swept either side of 200 kHz, in % of the tap's peak-to-peak
      - at least 0, at most 0.3
-     - none
+     - 0.22783
      - %
-     - 
-     - not measured
+     - ss_bcs
+     - met on the schematic
    * - Change of the output over tap ratio at the lower vc of the detection sweep, the slave's corner moved by at least 5 %
      - at least 5
-     - none
+     - 6.2608
      - %
-     - 
-     - not measured
+     - ss_bcs
+     - met on the schematic
    * - Change of the output over tap ratio at the higher vc of the detection sweep, the slave's corner moved by at least 5 %
      - at least 5
-     - none
+     - 4.9238
      - %
-     - 
-     - not measured
+     - ss_bcs
+     - missed on the schematic
    * - Detectors' reading of a change of peak-to-peak over the true change, from the ends of the detection sweep
      - at least 0.5, at most 1.05
-     - none
+     - 0.75684
      - 
-     - 
-     - not measured
+     - ss_bcs
+     - met on the schematic
 
 ff devices, wcs resistors and capacitors, 85 C (ff_wcs)
 -------------------------------------------------------
 
 The run failed: signoff sim exited 1.
 
-Wall time 28.2 minutes.
+Wall time 30.6 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -922,25 +922,25 @@ Wall time 28.2 minutes.
      - met on the schematic
    * - tapn peak-to-peak over its fundamental's, as a deviation from a clean 16-step staircase's 1.0064
      - at least 0, at most 0.3
-     - 0.02984
+     - 0.029855
      - %
      - ff_wcs
      - met on the schematic
    * - On-resistance of the input mux's DAC-path switches, largest over the tone
      - at least 0, at most 130
-     - 110.08
+     - 110.32
      - Ohm
      - ff_wcs
      - met on the schematic
    * - Phase margin of the DAC's common-mode loop, slow amplifier and fast path together, worse of the idle and top steps
      - at least 55
-     - 69.85
+     - 69.86
      - deg
      - ff_wcs
      - met on the schematic
    * - Hold-node reading of output against tap peak-to-peak, less the true difference, worst over vc swept either side of 200 kHz, in % of the tap's peak-to-peak
      - at least 0, at most 0.3
-     - 1.1378
+     - 1.1379
      - %
      - ff_wcs
      - missed on the schematic
@@ -968,7 +968,7 @@ fast, -40 C (calibration_fast_cold)
 
 The run failed: signoff sim exited 1.
 
-Wall time 19.6 minutes.
+Wall time 21.8 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1011,7 +1011,7 @@ Wall time 19.6 minutes.
      - met on the schematic
    * - Model against transistors, calibrated -3 dB frequency
      - at least 0, at most 1.5
-     - 0.045
+     - 0.024
      - %
      - fast temp=-40.0
      - met on the schematic
@@ -1029,7 +1029,7 @@ Wall time 19.6 minutes.
      - met on the schematic
    * - Comparator decision settled before the sampling edge, worst bit
      - at least 30
-     - 309.5
+     - 308.3
      - ns
      - fast temp=-40.0
      - met on the schematic
@@ -1043,7 +1043,7 @@ Wall time 19.6 minutes.
 slow, 85 C (calibration_slow_hot)
 ---------------------------------
 
-Wall time 17.7 minutes.
+Wall time 28.0 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1086,7 +1086,7 @@ Wall time 17.7 minutes.
      - met on the schematic
    * - Model against transistors, calibrated -3 dB frequency
      - at least 0, at most 1.5
-     - 0.277
+     - 0.538
      - %
      - slow temp=85.0
      - met on the schematic
@@ -1104,7 +1104,7 @@ Wall time 17.7 minutes.
      - met on the schematic
    * - Comparator decision settled before the sampling edge, worst bit
      - at least 30
-     - 305.2
+     - 305.4
      - ns
      - slow temp=85.0
      - met on the schematic

@@ -357,10 +357,11 @@ seeds at DC and 1 kHz and 5 seeds at 10 kHz). The scratch decks reproduce the pr
        margin to the rail is 0.332, 0.249 and 0.166 V against 0.3 V. The slow corner pairs vddh
        3.0 V with vdd 1.08 V only, so CI and the crossings do not reach this case.
      - serious
-     - Not mended. The estimate is a lower-vdsat output source in the integrator (about 0.15 V,
-       0.09 V gained) with triode devices 5 % wider (0.06 V), about 1 dB of THD at fast, -40 C,
-       code 0, then THD and the integrator's phase margin run again.
-     - master bench at slow, 85 C, vdd 1.32 V; *pending* (vc_margin_supply)
+     - The integrator's output source has its own 2.5 uA diode and runs at 216u/1u (0.14 V of
+       saturation voltage), and the triode devices are 5 % wider (vc 61 mV lower): 0.329 V. It
+       costs 0.9 dB of THD at fast, -40 C, code 0 (-60.77 dB) and 12 dB of rail rejection at
+       fast (64.3 dB against 30 dB).
+     - master bench, project row vc_margin_supply (slow, 85 C, vdd 1.32 V)
    * - H2
      - Under mismatch the devices' even-order term reaches the output at fast, -40 C, code 0. HD2
        at 0.2 V peak a side is -144 dB without mismatch and -62.5 to -94.4 dB over 5 seeds, so THD

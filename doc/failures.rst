@@ -398,3 +398,11 @@ Calibrated response overwritten by the model's runs
    after its own AC run of the calibrated slave, so the file it left held the model's last run at
    the tone's balance. The first response plot showed 200.0 kHz at all three corners. Each run's
    table is now kept under its run's name (response.txt for the calibrated slave).
+
+vc at code 31 too close to vddh at a high core supply
+   At slow, 85 C with vddh at 3.0 V and vdd at 1.32 V, vc at code 31 reached 2.585 V, because
+   the triode channels sit at vdd/2, and the integrator's output source needed 0.24 V to stay
+   saturated, so the margin was 0.166 V against 0.3 V. The slow corner pairs vddh 3.0 V with
+   vdd 1.08 V only, so no run had reached the case. A wider source alone gave 0.253 V. The
+   source now has its own 2.5 uA diode and runs at 216u/1u (0.14 V), and the triode devices are
+   5 % wider (vc 61 mV lower), which gives 0.329 V.
