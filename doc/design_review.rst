@@ -334,13 +334,14 @@ Review of the branch share
 
 The slave's unit branch changed after the plan from a poly resistor with a large share to a
 3-square poly in series with a 2.64u x 16u hv NMOS that carries about 0.99 of the branch. This
-change was reviewed as the plan was, by a reviewer with no part in it, on commit 8e5733e. The
+change was reviewed as the plan was, on commit 8e5733e. The
 figures come from single-thread ``signoff sim`` runs of the master bench at slow, 85 C with vdd at
 1.2 and 1.32 V and of thd_lowest at fast, -40 C (schematic, lpf_core extracted), and from scratch
 decks outside the project that set vc, vcm and the bias currents from ideal sources (a unit branch
 and the replica's chains at DC, and the lpf_core schematic behind input_mux with 30 mismatch
 seeds at DC and 1 kHz and 5 seeds at 10 kHz). The scratch decks reproduce the project's vc at slow,
-85 C, code 31 to 4 mV and HD3 at fast, -40 C, code 0 to 0.2 dB.
+85 C, code 31 to 4 mV and HD3 at fast, -40 C, code 0 to 0.2 dB. The triode devices were widened
+by 5 % afterwards (H1), and the other rows' figures are from before that change.
 
 .. list-table::
    :header-rows: 1
