@@ -9,14 +9,6 @@ xb1 casc ib vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ;
 xb2 pbias vdd casc vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wide for a low Vgs
 xb3 pbias pbias vddh vddh sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit pmos source, 2.5 uA
 
-* output source bias
-* The output source takes its own diode at 12 times xb3's W/L, which puts it in moderate
-* inversion with a saturation voltage of 0.14 V at slow, 85 C (0.24 V as nine units of xb3).
-* vcraw at code 31 then stays 0.3 V under a 3.0 V vddh with vdd at 1.32 V.
-xb4 casco ib vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of xb1, 2.5 uA
-xb5 pout vdd casco vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of xb2
-xb6 pout pout vddh vddh sg13_hv_pmos w=24u l=1u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 2.5 uA, L of 1u for the W/L at half the area
-
 * input stage
 * The output ramps at I/C_int between charge packets, which needs an input error of
 * Cc*I/(C_int*gm1) on the summing node, so gm1 gets most of the current.
@@ -35,7 +27,7 @@ xld2 first mir vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.
 * Three times the mirror's W/L at half its L, for a quarter of the gate area that a copy of
 * three loads would hang on the first stage's output, which cost the loop 13 degrees at slow.
 xdrv out first vss vss sg13_hv_nmos w=12u l=2u ng=2 as=2.04p ad=2.04p ps=15.4u pd=15.4u ; 22.5 uA at no offset
-xsrc out pout vddh vddh sg13_hv_pmos w=216u l=1u ng=24 as=36.72p ad=36.72p ps=224.16u pd=224.16u ; nine times xb6, 22.5 uA
+xsrc out pbias vddh vddh sg13_hv_pmos w=36u l=2u ng=4 as=6.12p ad=6.12p ps=41.8u pd=41.8u ; nine units, 22.5 uA
 * Output current sets the slew that returns each SC charge packet to the summing node.
 
 * compensation

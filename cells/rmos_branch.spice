@@ -5,8 +5,7 @@
 * at 0.19 V of overdrive at fast, -40 C, code 0 and its square-law term returns through the
 * series poly; the device alone keeps its even-order term, which the differential core cancels.
 xr a m vss rppd w=2u l=6u b=0
-* 2.775u is 5 % wider than the first cut's 2.64u, which lowers vc at slow, 85 C, code 31 by
-* 61 mV so that the integrator's output keeps its margin to vddh at vdd 1.32 V. It costs 0.9 dB
-* of THD at fast, -40 C, code 0. The long L is for Vth matching.
-xm m vc b vss sg13_hv_nmos w=2.775u l=16u ng=1 as=0.9435p ad=0.9435p ps=6.23u pd=6.23u
+* W/L = 2.64u/16u gives 65 kOhm near vc = 2.1 V at typical and leaves vc_margin 0.34 V at slow,
+* 85 C, code 31; the long L is for Vth matching
+xm m vc b vss sg13_hv_nmos w=2.64u l=16u ng=1 as=0.898p ad=0.898p ps=5.96u pd=5.96u
 .ends rmos_branch

@@ -64,18 +64,16 @@ Damping branch
 
 Branches with a small poly share
    The published R-MOSFET branch splits its resistance between poly and a triode device. Here the
-   poly is 3 squares (about 0.8 kOhm) and the hv NMOS (2.775u/16u) carries about 0.99 of each
+   poly is 3 squares (about 0.8 kOhm) and the hv NMOS (2.64u/16u) carries about 0.99 of each
    66.3 kOhm branch. In series with poly, the device's square-law term returns as a cubic that
    compressed the calibration tone by about 1 % at fast, -40 C, code 0; alone, its even-order
    term cancels in the balanced core. The tone's compression is now under 0.3 % at every point
-   run (compression benches, schematic). The cost is a vc range of 1.87 to 2.36 V at the corners'
-   supplies (2.52 V at slow, 85 C with vdd at 1.32 V), about 1.82 pF of gate on vc against 1.18 pF
+   run (compression benches, schematic). The cost is a vc range of 1.89 to 2.43 V at the corners'
+   supplies (2.59 V at slow, 85 C with vdd at 1.32 V), 1.73 pF of gate on vc against 1.18 pF
    before, a passband gain that moves by 0.20 to 0.34 % per mV of the second opamp's output
    common mode against the input's, and even-order distortion that only the halves' matching
    cancels. The design review of this change is in the design review findings, Review of the
-   branch share. The device was first drawn 2.64u wide. It is now 5 % wider, which lowers vc at
-   slow, 85 C, code 31 by 61 mV and costs 0.9 dB of THD at fast, -40 C, code 0 (-60.77 dB against
-   -61.66 dB in thd_lowest, lpf_core extracted).
+   branch share.
 
 Master loop
 -----------
@@ -125,17 +123,6 @@ Long integrator input pair and mirror
    first run, with the clock generator's mismatch alone, stopped on 'timestep too small' at the
    clock pin during the supply ramp and has no value. The model bench prints the same tracking
    error for each of its 30 draws, and the row master_spread holds its sigma.
-
-Output source with its own bias
-   vc at code 31 follows the core supply, because the slave's triode channels sit at vdd/2. At
-   slow, 85 C with vddh at 3.0 V and vdd at 1.32 V, the output source xsrc, nine units of the
-   pbias diode, needed 0.24 V of saturation voltage and left vcraw 0.166 V from its rail against
-   the 0.3 V that vc_margin asks. xsrc now takes its own 2.5 uA diode (xb4 to xb6) and runs at
-   216u/1u, a twelfth of the old current density per square, with a saturation voltage of
-   0.14 V. Together with the 5 % wider triode devices the margin there is 0.329 V. The wide source
-   couples more of vddh into vcraw near 1 MHz, so the averaged master's rail rejection at fast
-   fell from 76.4 to 64.3 dB against its 30 dB row. The figures come from single-thread ``signoff
-   sim`` runs of the master and master_rail benches on the schematic.
 
 Clock generator with RC delays
    The non-overlap of the two phases is set by rppd and cap_cmim RC sections between kit gates
