@@ -340,8 +340,7 @@ figures come from single-thread ``signoff sim`` runs of the master bench at slow
 decks outside the project that set vc, vcm and the bias currents from ideal sources (a unit branch
 and the replica's chains at DC, and the lpf_core schematic behind input_mux with 30 mismatch
 seeds at DC and 1 kHz and 5 seeds at 10 kHz). The scratch decks reproduce the project's vc at slow,
-85 C, code 31 to 4 mV and HD3 at fast, -40 C, code 0 to 0.2 dB. The triode devices were widened
-by 5 % afterwards (H1), and the other rows' figures are from before that change.
+85 C, code 31 to 4 mV and HD3 at fast, -40 C, code 0 to 0.2 dB.
 
 .. list-table::
    :header-rows: 1
@@ -358,11 +357,12 @@ by 5 % afterwards (H1), and the other rows' figures are from before that change.
        margin to the rail is 0.332, 0.249 and 0.166 V against 0.3 V. The slow corner pairs vddh
        3.0 V with vdd 1.08 V only, so CI and the crossings do not reach this case.
      - serious
-     - The integrator's output source has its own 2.5 uA diode and runs at 216u/1u (0.14 V of
-       saturation voltage), and the triode devices are 5 % wider (vc 61 mV lower): 0.329 V. It
-       costs 0.9 dB of THD at fast, -40 C, code 0 (-60.77 dB) and 12 dB of rail rejection at
-       fast (64.3 dB against 30 dB).
-     - master bench, project row vc_margin_supply (slow, 85 C, vdd 1.32 V)
+     - Not mended. An own 2.5 uA diode for the integrator's output source at 216u/1u (0.14 V of
+       saturation voltage) with triode devices 5 % wider gave 0.329 V, but in the whole CI it
+       moved the tone's compression at tt to 0.3004 % against 0.3 % and the detection error at
+       fast to 0.471 %, so it was taken out (design attempts, Control-voltage margin across the
+       core supply).
+     - master bench at slow, 85 C, vdd 1.32 V; *pending* (vc_margin_supply)
    * - H2
      - Under mismatch the devices' even-order term reaches the output at fast, -40 C, code 0. HD2
        at 0.2 V peak a side is -144 dB without mismatch and -62.5 to -94.4 dB over 5 seeds, so THD

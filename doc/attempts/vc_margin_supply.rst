@@ -40,4 +40,9 @@ fast.
 
 Result: 0.329 V, with the source's saturation voltage at 0.138 V. The integrator's phase margin
 was 62.47 deg at slow and 64.39 deg at fast, thd_lowest -60.77 dB, and the rail rejection
-64.29 dB at fast, 85 C. This is the cut in use, and the project row vc_margin_supply holds it.
+64.29 dB at fast, 85 C. The cut was merged with a project row at slow, 85 C, vdd 1.32 V, and the
+clean-clone CI rehearsal of commit 5cf002d then gave tone_compression 0.3004 % at tt against
+0.3 %, detection_error 0.471 % at fast against 0.3 %, and no operating point in the DAC bench at
+fast and in the DAC loop-gain bench at tt. The detection and DAC benches set vc from a table of
+each corner's calibrated level, which the wider devices move by about 60 mV. The change and its
+row were taken out again, and the case stays open.
