@@ -244,3 +244,12 @@ integrate the filter:
   against a 3.3 V rating, in either supply order.
 - The core's passband gain varies by about 2 % (3 sigma) over mismatch, against 0.5 % planned.
 - The calibrated corner lies 0.64 % below 200 kHz at slow, against the project's 0.6 % target.
+- With vddh at 3.0 V and vdd at 1.32 V, hot, the master's control voltage keeps only 0.17 V from
+  vddh at code 31 in the slow process, against a 0.3 V margin (master bench, schematic). Keep vddh
+  at least 3.15 V if the core supply can sit at its top (inferred from that margin, not
+  simulated).
+- The core's passband gain moves by 0.20 to 0.34 % per mV of difference between its input and
+  output common modes, so the DAC's common mode against the core's output enters the
+  calibration (at most about 0.5 % in the runs made).
+- Every THD figure is without mismatch. At fast, -40 C, code 0, mismatch draws of the core's
+  schematic gave THD at 800 mVpp of -58.9 to -61.8 dB (about -67 dB at 400 mVpp).
