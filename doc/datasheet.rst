@@ -49,7 +49,7 @@ Pins
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V
-     - 0.47 mA from both rails together in normal operation at tt
+     - 0.45 mA from both rails together in normal operation at tt
      - Core, logic and calibration blocks.
    * - vddh
      - supply
@@ -150,7 +150,7 @@ is nominal, and the range covers about -8 % (code 0) to +7.5 % (code 31).
 Electrical characteristics
 --------------------------
 
-Every figure below is from the clean-clone sign-off run of commit 7aea0dd named in the README's results, unless the row says otherwise, on the
+Every figure below is from the clean-clone sign-off run of commit bf71de2 named in the README's results, unless the row says otherwise, on the
 schematic netlists with lpf_core and master_filter as their extractions, at the tt, slow and fast
 corners (slow: ss, 1.08 V, 3.0 V, -40 C; fast: ff, 1.32 V, 3.6 V, 85 C). Where a row was run at
 one corner, only the typical column is filled.
@@ -166,7 +166,7 @@ one corner, only the typical column is filled.
      - Unit
      - Source
    * - Calibrated -3 dB frequency, whole circuit
-     - 198.72
+     - 198.71
      - 200.70
      - 200.70
      - kHz
@@ -179,7 +179,7 @@ one corner, only the typical column is filled.
      - calibration bench
    * - Supply current, both rails, normal operation
      -
-     - 0.470
+     - 0.452
      -
      - mA
      - calibration bench, tt
@@ -214,19 +214,30 @@ one corner, only the typical column is filled.
      - us
      - start-up bench
    * - Calibrated -3 dB frequency, model over 30 mismatch draws at tt
-     - 198.0
+     - 197.72
      -
-     - 201.0
+     - 203.06
      - kHz
      - model bench
 
 Plots
 -----
 
-``scripts/datasheet_plots.py`` (``make plots``) draws the response at the three corners against the
-ideal Butterworth, the calibration trajectory, the THD spectrum and the noise density from the run
-folders that ``make test`` leaves under build/signoff, and names the run in each caption. These
-plots are not committed yet. The layout pictures are:
+``scripts/datasheet_plots.py`` (``make plots``) draws these plots from the run folders of the
+clean-clone ``.ci/run`` of commit bf71de2 (schematic runs with lpf_core and master_filter as their
+extractions), and each caption names that run. The response is the calibrated slave's AC run at
+each corner, the trajectory is the tt calibration's trim word and vc, the spectrum is lpf_core's
+THD bench at tt on its extraction, and the noise density is the .noise estimate at slow, 85 C.
+
+.. image:: response_corners.png
+
+.. image:: calibration_trajectory.png
+
+.. image:: thd_spectrum.png
+
+.. image:: noise_density.png
+
+The layout pictures are:
 
 .. image:: lpf_core_layout.png
 

@@ -26,44 +26,35 @@ calibration blocks power down, and the master keeps tracking temperature and sup
 
 ## Results
 
-The table is signoff's `spec/table.md` from a whole `.ci/run` on a clean clone of commit 7aea0dd
-with an empty HOME and CI=true. lpf_core ran as its capacitance-only extraction in every bench
-that lists it (doc/layout.rst), and every other block as its schematic (SPICE netlists with
+The table is signoff's `spec/table.md` from a whole `.ci/run` on a clean clone of commit bf71de2
+with an empty HOME and CI=true. lpf_core and master_filter ran as their extractions in every bench
+that lists them (doc/layout.rst), and every other block as its schematic (SPICE netlists with
 junction areas and estimated wire loads); model and logic rows say so. That run ended SIGNOFF
-FAIL, because the model bench failed in all 30 draws: its comparator deck needs the bias cell,
-which the bench's cell list did not name, so the model rows have no value there. The list now
-names it, and the model bench's 30 draws at tt then met both rows: 198.02 to 201.03 kHz, and a
-tracking sigma of 0.85 % (`signoff sim signoff/tuned_lowpass.toml model --corner tt --samples
-30`, 22.6 CPU-minutes). Every other failure of that run is listed in `signoff/pending` with its
-reason.
+OPEN with exit 0: the four rows it missed (stress_hv_gate, branch_gain_mismatch,
+branch_gain_mismatch_lowest and fc_within_half_code) are listed in `signoff/pending` with their
+reasons, and the four planted faults were caught. Only a last line of SIGNOFF PASS is a sign-off.
 
-No clean-clone CI has run on the last revision. Its new rows were run one bench at a time
-(`signoff sim -j 1`): the DAC's common-mode loop (pm_dac_cm, 67.3 to 70.1 deg), the external-trim
-bench (word 20 at 206.87 kHz at tt), the junction forward bias in the stress bench (0.27 V at fast)
-and the model's per-draw detection error (at most 0.36 % over 30 draws at tt). The runs outside CI
-are recorded in doc/long_runs.rst and doc/crossings.rst.
-
-The calibrations ended at code 14 with vc at 2.065 V and 200.70 kHz (tt), at code 12 with vc at
-2.016 V and 198.72 kHz (slow), and at code 14 with vc at 2.097 V and 199.67 kHz (fast);
-`make calibrate` prints the code and vc at tt.
+The calibrations ended at code 14 and 200.70 kHz (tt), at code 12 and 198.71 kHz (slow), and at
+code 14 and 199.68 kHz (fast); `make calibrate` prints the code and vc at tt. The runs outside CI
+are recorded in doc/long_runs.rst, doc/crossings.rst and doc/model.rst.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Calibrated -3 dB frequency at typical, transistors | at least 192, at most 208 | 200.7 | kHz | tt | 200.7 | 200.7 | met on the schematic |
-| Calibrated -3 dB frequency, transistors | at least 192, at most 208 | 198.72 | kHz | slow | 198.72 | 200.7 | met on the schematic |
-| Calibrated -3 dB frequency within 2 percent, transistors | at least 196, at most 204 | 198.72 | kHz | slow | 198.72 | 200.7 | met on the schematic (stretch) |
+| Calibrated -3 dB frequency, transistors | at least 192, at most 208 | 198.71 | kHz | slow | 198.71 | 200.7 | met on the schematic |
+| Calibrated -3 dB frequency within 2 percent, transistors | at least 196, at most 204 | 198.71 | kHz | slow | 198.71 | 200.7 | met on the schematic (stretch) |
 | Calibration done after power-up, transistors | at least 0, at most 400 | 252.04 | us | slow | 252.03 | 252.04 | met on the schematic |
-| Current from both rails in normal operation, transistors | at least 0, at most 1 | 0.4699 | mA | tt | 0.4699 | 0.4699 | met on the schematic |
-| Model against transistors, calibrated -3 dB frequency | at least 0, at most 1.5 | 0.386 | % | slow | 0.386 | 0.525 | met on the schematic |
-| Calibrated -3 dB frequency, model over mismatch draws | at least 192, at most 208 |  | kHz |  |  |  | not measured |
+| Current from both rails in normal operation, transistors | at least 0, at most 1 | 0.4519 | mA | tt | 0.4519 | 0.4519 | met on the schematic |
+| Model against transistors, calibrated -3 dB frequency | at least 0, at most 1.5 | 0.006 | % | fast | 0.006 | 0.388 | met on the schematic |
+| Calibrated -3 dB frequency, model over mismatch draws | at least 192, at most 208 | 203.06 | kHz | tt sample 17 | 197.72 | 203.06 | met on the schematic |
 | Control voltage inside the tuning rail, both ends of the trim range | at least 0.3 | 0.3319 | V | slow temp=85 | 0.3319 | 1.4272 | met on the schematic |
-| Master-loop overshoot after a trim step | at least 0, at most 2 | 0.0072 | % | fast | 0.0072 | 0.032 | met on the schematic |
+| Master-loop overshoot after a trim step | at least 0, at most 2 | 0.0071 | % | fast | 0.0071 | 0.0324 | met on the schematic |
 | Phase margin, first biquad opamp in its loop | at least 55 | 75.55 | deg | fast | 75.55 | 91.06 | met on the schematic |
 | Phase margin, second biquad opamp in its loop | at least 55 | 62.6 | deg | fast | 62.6 | 76.71 | met on the schematic |
 | Phase margin, common-mode loop of the first opamp | at least 55 | 65.67 | deg | fast | 65.67 | 76.04 | met on the schematic |
 | Phase margin, common-mode loop of the second opamp | at least 55 | 59.11 | deg | fast | 59.11 | 69.88 | met on the schematic |
-| Phase margin, master integrator amplifier in its loop | at least 55 | 63.09 | deg | slow | 63.09 | 65.12 | met on the schematic |
-| Start-up from a supply ramp to settled bias and common mode | at least 0, at most 50 | 11.92 | us | slow | 11.92 | 19.42 | met on the schematic |
+| Phase margin, master integrator amplifier in its loop | at least 55 | 63.1 | deg | slow | 63.1 | 65.13 | met on the schematic |
+| Start-up from a supply ramp to settled bias and common mode | at least 0, at most 50 | 12.01 | us | slow | 12.01 | 19.43 | met on the schematic |
 | THD, 400 mVpp differential at 10 kHz, calibrated control voltage | at most -60 | -72.12 | dB | slow | -80.94 | -72.12 | met on the schematic |
 | THD within the stretch limit | at most -70 | -72.12 | dB | slow | -80.94 | -72.12 | met on the schematic (stretch) |
 | Output noise from 1 to 200 kHz, estimated from .noise | at least 0, at most 150 | 72.98 | uVrms | slow temp=85 | 72.98 | 72.98 | met on the schematic |
@@ -73,45 +64,58 @@ The calibrations ended at code 14 with vc at 2.065 V and 200.70 kHz (tt), at cod
 | Routing violations of the logic after the stock flow | at least 0, at most 0 | 0 | count | tt | 0 | 0 | met |
 | On-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
 | Worst setup slack at the slow corner | at least 0 | 248.58 | ns | tt | 248.58 | 248.58 | met |
-| Worst hold slack at the slow corner | at least 0 | 0.3331 | ns | tt | 0.3331 | 0.3331 | met |
+| Worst hold slack at the slow corner | at least 0 | 0.3566 | ns | tt | 0.3566 | 0.3566 | met |
 | Worst setup slack at the fast corner | at least 0 | 249.11 | ns | tt | 249.11 | 249.11 | met |
-| Worst hold slack at the fast corner | at least 0 | 0.0788 | ns | tt | 0.0788 | 0.0788 | met |
+| Worst hold slack at the fast corner | at least 0 | 0.0898 | ns | tt | 0.0898 | 0.0898 | met |
 | Clocks from the first edge after reset to cal_done, whole circuit | at least 790, at most 790 | 790 | count | tt | 790 | 790 | met on the schematic |
 | Comparator decision's distance from its rail at the sampling edge, worst bit | at least 0, at most 10 | 0 | % | tt | 0 | 0 | met on the schematic |
 | Comparator decision settled before the sampling edge, worst bit | at least 30 | 306.4 | ns | slow | 306.4 | 308 | met on the schematic |
-| Slave's input common mode against vcm when the mux hands it to the DAC, largest magnitude | at least 0, at most 300 | 9.79 | mV | tt | 9.79 | 18.71 | met on the schematic |
-| Slave's input common mode against vcm when the mux returns it to the signal and the DAC powers down, largest magnitude | at least 0, at most 300 | 7.358 | mV | tt | 7.358 | 54.481 | met on the schematic |
+| Slave's input common mode against vcm when the mux hands it to the DAC, largest magnitude | at least 0, at most 300 | 10.158 | mV | tt | 10.158 | 17.222 | met on the schematic |
+| Slave's input common mode against vcm when the mux returns it to the signal and the DAC powers down, largest magnitude | at least 0, at most 300 | 12.338 | mV | fast | 12.338 | 71.319 | met on the schematic |
 | Lowest -3 dB frequency with the word held from the other temperature end, transistors | at least 192, at most 208 | 196.7 | kHz | fast | 196.7 | 197.31 | met on the schematic |
-| Highest -3 dB frequency with the word held from the other temperature end, transistors | at least 192, at most 208 | 202.75 | kHz | fast | 202 | 202.75 | met on the schematic |
-| Largest \|VGS\| or \|VGD\| of an sg13_lv device, power-up in either order and lock | at least 0, at most 1.65 | 1.3806 | V | fast | 1.3806 | 1.3806 | met on the schematic |
+| Highest -3 dB frequency with the word held from the other temperature end, transistors | at least 192, at most 208 | 202.74 | kHz | fast | 201.99 | 202.74 | met on the schematic |
+| Largest \|VGS\| or \|VGD\| of an sg13_lv device, power-up in either order and lock | at least 0, at most 1.65 | 1.3808 | V | fast | 1.3808 | 1.3808 | met on the schematic |
 | Largest \|VDS\| of an sg13_lv device, power-up in either order and lock | at least 0, at most 2 | 1.5129 | V | fast | 1.5129 | 1.5129 | met on the schematic |
 | Largest \|VGS\| or \|VGD\| of an sg13_hv device, power-up in either order and lock | at least 0, at most 3.3 | 3.4184 | V | fast | 3.4184 | 3.4184 | missed on the schematic |
-| Largest \|VDS\| of an sg13_hv device, power-up in either order and lock | at least 0, at most 5.3 | 3.598 | V | fast | 3.598 | 3.598 | met on the schematic |
-| Largest \|VDB\| or \|VSB\| of any MOS device, power-up in either order and lock | at least 0, at most 12 | 3.7742 | V | fast | 3.7742 | 3.7742 | met on the schematic |
-| Core gain at 200 kHz, 0.15 V peak a side against small signal, magnitude, calibrated vc | at least 0, at most 0.3 | 0.2947 | % | tt | 0.2653 | 0.2947 | met on the schematic |
-| Core gain at 200 kHz, 0.15 V peak a side against small signal, magnitude, lowest vc of the search | at least 0, at most 0.3 | 0.0126 | % | fast temp=-40 | 0.0126 | 0.0126 | met on the schematic |
+| Largest \|VDS\| of an sg13_hv device, power-up in either order and lock | at least 0, at most 5.3 | 3.6276 | V | fast | 3.6276 | 3.6276 | met on the schematic |
+| Largest \|VDB\| or \|VSB\| of any MOS device, power-up in either order and lock | at least 0, at most 12 | 3.7718 | V | fast | 3.7718 | 3.7718 | met on the schematic |
+| Largest forward bias of a drain or source junction of any MOS device, power-up in either order and lock | at least 0, at most 0.4 | 0.2662 | V | fast | 0.2662 | 0.2662 | met on the schematic |
+| Trim word on the trim pins with trim_sel high from power-up and trim_ext at 20 | at least 20, at most 20 | 20 | count | tt | 20 | 20 | met on the schematic |
+| cal_done below vdd from the fifth clock after the reset release, trim_sel high from power-up, largest | at least 0, at most 10 | 0 | % | tt | 0 | 0 | met on the schematic |
+| cal_en above vss once vdd is up, trim_sel high from power-up, largest | at least 0, at most 10 | 0.002 | % | tt | 0.002 | 0.002 | met on the schematic |
+| sel_dac above vss once vdd is up, trim_sel high from power-up, largest | at least 0, at most 10 | 0.001 | % | tt | 0.001 | 0.001 | met on the schematic |
+| Current from both rails with trim_sel high from power-up | at least 0, at most 0.5 | 0.452 | mA | tt | 0.452 | 0.452 | met on the schematic |
+| Change of vc's mean over the last 5 us from the 5 us before, trim_sel high from power-up, magnitude | at least 0, at most 0.2 | 0.019 | mV | fast | 0.019 | 0.09 | met on the schematic |
+| -3 dB frequency at the external word 20, typical | at least 205.1, at most 208.4 | 206.87 | kHz | tt | 206.87 | 206.87 | met on the schematic |
+| -3 dB frequency at the external word 20, slow | at least 205.2, at most 208.5 | 206.87 | kHz | slow | 206.87 | 206.87 | met on the schematic |
+| -3 dB frequency at the external word 20, fast | at least 204.1, at most 207.4 | 205.87 | kHz | fast | 205.87 | 205.87 | met on the schematic |
+| Core gain at 200 kHz, 0.15 V peak a side against small signal, magnitude, calibrated vc | at least 0, at most 0.3 | 0.2945 | % | tt | 0.2652 | 0.2945 | met on the schematic |
+| Core gain at 200 kHz, 0.15 V peak a side against small signal, magnitude, lowest vc of the search | at least 0, at most 0.3 | 0.0122 | % | fast temp=-40 | 0.0122 | 0.0122 | met on the schematic |
 | Small-tone transient against AC in the compression bench, its own error, magnitude | at least 0, at most 0.05 | 0.0037 | % | fast | 0.0037 | 0.0044 | met on the schematic |
 | Small-tone transient against AC at the lowest vc, the compression bench's own error, magnitude | at least 0, at most 0.05 | 0.0019 | % | fast temp=-40 | 0.0019 | 0.0019 | met on the schematic |
 | THD, 800 mVpp differential at 10 kHz, lowest vc of the search | at most -60 | -61.66 | dB | fast temp=-40 | -61.66 | -61.66 | met on the schematic |
-| Core passband gain error from mismatch, 3 sigma about the mean | at least 0, at most 0.5 | -2.0262 | % | tt, 3sigma of 30 samples | -2.0262 | 1.3917 | missed on the schematic |
-| Core passband gain error from mismatch at the lowest vc, 3 sigma about the mean | at least 0, at most 0.5 | -2.6161 | % | fast temp=-40, 3sigma of 30 samples | -2.6161 | 2.6118 | missed on the schematic |
-| Replica resistance set by the master loop against 1/(f C_X) at the same corner, magnitude, worst of codes 0, 16 and 31 | at least 0, at most 1 | 0.1233 | % | tt temp=85 | 0.1233 | 0.3542 | met on the schematic |
-| Peak-to-peak of the integrator's sawtooth at the replica's gates, worst of codes 0, 16 and 31 | at least 0, at most 70 | 58.45 | mV | fast temp=-40 | 20.04 | 58.45 | met on the schematic |
-| Rejection from vddh to vc, least over 1 kHz to 1 MHz, on the averaged master | at least 30 | 76.29 | dB | fast temp=85 | 76.29 | 79.188 | met on the schematic |
-| Rejection from vddh to vc at 200 kHz, on the clocked master at code 16 | at least 30 | 77.122 | dB | fast temp=85 | 77.122 | 83.395 | met on the schematic |
-| Peak-to-peak ripple on vc after the filter at code 16 | at least 0, at most 2 | 0.036 | mV | slow temp=85 | 0.036 | 0.2187 | met on the schematic |
-| Master loop time constant after the trim step to code 31, longer of the 63 % time and the tail's own constant | at least 0, at most 6 | 0.6408 | us | fast temp=-40 | 0.6408 | 2.2715 | met on the schematic |
-| DAC output common mode against vcm with the tone running | at least 0, at most 3 | 0.38058 | mV | tt | 0.38058 | 1.5261 | met on the schematic |
-| Least Vds beyond Vdsat of the DAC's saturated devices over the tone, at every corner | at least 50 | 62.765 | mV | fast | 62.765 | 82.536 | met on the schematic |
-| tapp peak-to-peak over its fundamental's, as a deviation from a clean 16-step staircase's 1.0064 | at least 0, at most 0.3 | 0.070359 | % | slow | 0.070359 | 0.14954 | met on the schematic |
-| tapn peak-to-peak over its fundamental's, as a deviation from a clean 16-step staircase's 1.0064 | at least 0, at most 0.3 | 0.0022889 | % | slow | 0.0022889 | 0.037682 | met on the schematic |
-| On-resistance of the input mux's DAC-path switches, largest over the tone | at least 0, at most 130 | 108.52 | Ohm | fast | 90.5 | 108.52 | met on the schematic |
-| Hold-node reading of output against tap peak-to-peak, less the true difference, worst over vc swept either side of 200 kHz, in % of the tap's peak-to-peak | at least 0, at most 0.3 | 0.28864 | % | tt | 0.22779 | 0.28864 | met on the schematic |
-| Change of the output over tap ratio at the lower vc of the detection sweep, the slave's corner moved by at least 5 % | at least 5 | 8.812 | % | fast | 8.812 | 10.059 | met on the schematic |
-| Change of the output over tap ratio at the higher vc of the detection sweep, the slave's corner moved by at least 5 % | at least 5 | 7.4099 | % | fast | 7.4099 | 8.3038 | met on the schematic |
-| Detectors' reading of a change of peak-to-peak over the true change, from the ends of the detection sweep | at least 0.5, at most 1.05 | 0.7264 |  | tt | 0.7264 | 0.75328 | met on the schematic |
-| Calibrated -3 dB frequency within 0.6 percent of 200 kHz, whole circuit without mismatch | at least 198.8, at most 201.2 | 198.72 | kHz | slow | 198.72 | 200.7 | missed on the schematic |
-| Replica resistance set by the master loop against 1/(f C_X) at code 16, sigma over mismatch draws | at most 1.5 |  | % |  |  |  | not measured |
+| Core passband gain error from mismatch, 3 sigma about the mean | at least 0, at most 0.5 | -1.923 | % | tt, 3sigma of 30 samples | -1.923 | 0.82598 | missed on the schematic |
+| Core passband gain error from mismatch at the lowest vc, 3 sigma about the mean | at least 0, at most 0.5 | -2.5207 | % | fast temp=-40, 3sigma of 30 samples | -2.5207 | 1.7931 | missed on the schematic |
+| Replica resistance set by the master loop against 1/(f C_X) at the same corner, magnitude, worst of codes 0, 16 and 31 | at least 0, at most 1 | 0.1233 | % | tt temp=85 | 0.1233 | 0.3541 | met on the schematic |
+| Peak-to-peak of the integrator's sawtooth at the replica's gates, worst of codes 0, 16 and 31 | at least 0, at most 70 | 58.455 | mV | fast temp=-40 | 20.033 | 58.455 | met on the schematic |
+| Rejection from vddh to vc, least over 1 kHz to 1 MHz, on the averaged master | at least 30 | 76.355 | dB | fast temp=85 | 76.355 | 79.254 | met on the schematic |
+| Rejection from vddh to vc at 200 kHz, on the clocked master at code 16 | at least 30 | 77.164 | dB | fast temp=85 | 77.164 | 85.061 | met on the schematic |
+| Peak-to-peak ripple on vc after the filter at code 16 | at least 0, at most 2 | 0.0361 | mV | slow temp=85 | 0.0361 | 0.2197 | met on the schematic |
+| Master loop time constant after the trim step to code 31, longer of the 63 % time and the tail's own constant | at least 0, at most 6 | 0.6408 | us | fast temp=-40 | 0.6408 | 2.2714 | met on the schematic |
+| DAC output common mode against vcm with the tone running | at least 0, at most 3 | 0.38091 | mV | tt | 0.38091 | 1.5258 | met on the schematic |
+| Least Vds beyond Vdsat of the DAC's saturated devices over the tone, at every corner | at least 50 | 62.779 | mV | fast | 62.779 | 82.547 | met on the schematic |
+| tapp peak-to-peak over its fundamental's, as a deviation from a clean 16-step staircase's 1.0064 | at least 0, at most 0.3 | 0.072763 | % | slow | 0.072763 | 0.14541 | met on the schematic |
+| tapn peak-to-peak over its fundamental's, as a deviation from a clean 16-step staircase's 1.0064 | at least 0, at most 0.3 | 0.0063246 | % | slow | 0.0063246 | 0.021807 | met on the schematic |
+| On-resistance of the input mux's DAC-path switches, largest over the tone | at least 0, at most 130 | 108.74 | Ohm | fast | 90.712 | 108.74 | met on the schematic |
+| Phase margin of the DAC's common-mode loop, slow amplifier and fast path together, worse of the idle and top steps | at least 55 | 67.32 | deg | fast | 67.32 | 69.82 | met on the schematic |
+| Hold-node reading of output against tap peak-to-peak, less the true difference, worst over vc swept either side of 200 kHz, in % of the tap's peak-to-peak | at least 0, at most 0.3 | 0.28885 | % | tt | 0.21146 | 0.28885 | met on the schematic |
+| Change of the output over tap ratio at the lower vc of the detection sweep, the slave's corner moved by at least 5 % | at least 5 | 8.8138 | % | fast | 8.8138 | 10.061 | met on the schematic |
+| Change of the output over tap ratio at the higher vc of the detection sweep, the slave's corner moved by at least 5 % | at least 5 | 7.4062 | % | fast | 7.4062 | 8.3016 | met on the schematic |
+| Detectors' reading of a change of peak-to-peak over the true change, from the ends of the detection sweep | at least 0.5, at most 1.05 | 0.72639 |  | tt | 0.72639 | 0.75336 | met on the schematic |
+| Calibrated -3 dB frequency within 0.6 percent of 200 kHz, whole circuit without mismatch | at least 198.8, at most 201.2 | 198.71 | kHz | slow | 198.71 | 200.7 | missed on the schematic |
+| Replica resistance set by the master loop against 1/(f C_X) at code 16, sigma over mismatch draws | at most 1.5 | 0.85564 | % | tt, sigma of 30 samples | 0.85564 | 0.85564 | met on the schematic |
+| Hold-node reading of output against tap peak-to-peak after storage, less the true difference, magnitude, in % of the compared peak-to-peak, every mismatch draw | at least 0, at most 0.6 | 0.0115 | % | tt sample 24 | 0.0115 | 0.4818 | met on the schematic |
+| Calibrated -3 dB frequency, model at the typical corner without mismatch | at least 192, at most 208 | 200.63 | kHz | tt | 200.63 | 200.63 | met on the schematic |
 
 ## Ports
 
@@ -157,10 +161,10 @@ means that every failure is on the list in `signoff/pending`.
 | `make plots` | Draws the datasheet's plots from the run folders that `make test` leaves (needs matplotlib) |
 
 `.ci/run` installs the Python packages, prints `signoff/pending` and calls `make test`.
-On a clean clone with an empty HOME (commit 7aea0dd) it took 12,680 s user and 78 s system
-(212.6 CPU-minutes) and 46.9 minutes on 8 cores, with other runs sharing the machine, and ended
-SIGNOFF FAIL for the model bench described under Results. That is over the 150 CPU-minute
-budget, so `signoff/pending` lists it, with three attempts under doc/attempts.
+On a clean clone with an empty HOME (commit bf71de2) it took 21,425 s user and 115 s system
+(359.0 CPU-minutes) and 51.3 minutes on 8 cores with no other run on the machine, and ended
+SIGNOFF OPEN. That is over the 150 CPU-minute budget, so `signoff/pending` lists it, with three
+attempts under doc/attempts.
 
 The whole-circuit calibration with lpf_core's extraction took 16.7 to 18.8 CPU-minutes a corner
 on one ngspice thread with two to four other runs on the machine (`signoff sim -j 1
