@@ -34,8 +34,9 @@ xp2 na nb vddh vddh sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * With vdd at 0 both pull-downs are off, the latch settled with both outputs high and the mux
 * joined the signal pins to the DAC. A weak pull-up on nb, about as strong as the latch load it
 * joins, a weak pull-down on out and 0.15 pF from vddh to nb hold out (the DAC switch) low then,
-* through the rail's ramp too. Each gate sits one third of vddh from its source, 1.2 V or less
-* across it at 3.6 V: the pull-up's on vcasn (2/3 vddh), the pull-down's on vcasp (vddh/3).
+* through the rail's ramp too. Each gate sits one third of vddh from its source (1.2 V at 3.6 V)
+* and at most two thirds from its drain (2.4 V): the pull-up's on vcasn (2/3 vddh), the
+* pull-down's on vcasp (vddh/3).
 * With the pull-down's gate on vcasn it drew more than xp3 can give at slow, cold, where xp3 has
 * only 0.93 V of drive, and the DAC switch stayed open.
 xpsafe nb vcasn vddh vddh sg13_hv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u

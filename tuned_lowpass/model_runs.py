@@ -116,8 +116,10 @@ def raw_corner(env, vc, name="model_response"):
     log = _run(spice.bench_deck(env, "slave_response", vc_level=vc), name, env)
 
     # keep each run's response under its own name, so the calibrated one is not overwritten
-    table = env["dir"] / f"{name}.txt"
-    (env["dir"] / "slave_response.txt").replace(table)
+    written, table = env["dir"] / "slave_response.txt", env["dir"] / f"{name}.txt"
+    if not written.exists():
+        raise spice.SimulationError(f"{name}: ngspice wrote no {written.name}")
+    written.replace(table)
     data = spice.read_table(table, ["freq", "magnitude"])
     return measure.f3db_hz(data["freq"], data["magnitude"]), spice.measured(log, "response_tone")
 
