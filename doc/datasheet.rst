@@ -255,10 +255,10 @@ integrate the filter:
   against a 3.3 V rating, in either supply order.
 - The core's passband gain varies by about 2 % (3 sigma) over mismatch, against 0.5 % planned.
 - The calibrated corner lies 0.64 % below 200 kHz at slow, against the project's 0.6 % target.
-- With vddh at 3.0 V and vdd at 1.32 V, hot, the master's control voltage keeps only 0.17 V from
-  vddh at code 31 in the slow process, against a 0.3 V margin (master bench, schematic). Keep vddh
-  at least 3.15 V if the core supply can sit at its top (inferred from that margin, not
-  simulated).
+- With vddh at 3.0 V and vdd at 1.32 V, hot, the master's integrator output at code 31 in the
+  slow process keeps only 0.17 V from vddh beyond its output source's saturation voltage, against
+  the 0.3 V of the project's row (master bench, schematic). In the same run vc itself sits at
+  2.585 V at code 31, 0.415 V inside vddh.
 - The core's passband gain moves by 0.20 to 0.34 % per mV of difference between its input and
   output common modes, so the DAC's common mode against the core's output enters the
   calibration (at most about 0.5 % in the runs made).

@@ -399,10 +399,10 @@ Calibrated response overwritten by the model's runs
    the tone's balance. The first response plot showed 200.0 kHz at all three corners. Each run's
    table is now kept under its run's name (response.txt for the calibrated slave).
 
-vc at code 31 too close to vddh at a high core supply
-   At slow, 85 C with vddh at 3.0 V and vdd at 1.32 V, vc at code 31 reaches 2.585 V, because
-   the triode channels sit at vdd/2, and the integrator's output source needs 0.24 V to stay
-   saturated, so the margin is 0.166 V against 0.3 V. The slow corner pairs vddh 3.0 V with
-   vdd 1.08 V only, so no run had reached the case. A lower-density output source with 5 % wider
-   triode devices gave 0.329 V but broke the tone's compression row at tt and the detection row
-   at fast in the whole CI, so it was taken out, and the case is open.
+vcraw's headroom at code 31 too small at a high core supply
+   At slow, 85 C with vddh at 3.0 V and vdd at 1.32 V, vc at code 31 reaches 2.585 V, because the
+   triode channels sit at vdd/2, and the integrator's output source needs 0.24 V to stay saturated,
+   so vcraw's margin to vddh beyond it is 0.166 V against 0.3 V. The slow corner pairs vddh 3.0 V
+   with vdd 1.08 V only, so no run had reached the case. A lower-density output source with 5 %
+   wider triode devices gave 0.329 V but broke the tone's compression row at tt and the detection
+   row at fast in the whole CI, so it was taken out, and the case is open.
