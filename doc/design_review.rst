@@ -355,8 +355,8 @@ seeds at DC and 1 kHz and 5 seeds at 10 kHz). The scratch decks reproduce the pr
      - The triode channels sit at vdd/2, so vc at code 31 follows the core supply. At slow, 85 C
        with vddh at 3.0 V, vc is 2.425, 2.504 and 2.585 V at vdd 1.08, 1.2 and 1.32 V, and
        vcraw's margin to vddh beyond the output source's saturation voltage is 0.332, 0.249 and
-       0.166 V against 0.3 V. The slow corner pairs vddh
-       3.0 V with vdd 1.08 V only, so CI and the crossings do not reach this case.
+       0.166 V against 0.3 V. The slow corner pairs vddh 3.0 V with vdd 1.08 V only, so CI and
+       the crossings do not reach this case.
      - serious
      - Not mended. An own 2.5 uA diode for the integrator's output source at 216u/1u (0.14 V of
        saturation voltage) with triode devices 5 % wider gave 0.329 V, but in the whole CI it
